@@ -1,0 +1,542 @@
+#!/usr/bin/env tclsh
+# Usage: tclsh bench/figures.tcl BENCH ?RUN_FOLDER?
+# Reads the data files that the deck BENCH wrote in RUN_FOLDER (default $SIGNOFF_DIR)
+# and prints its figures as "name = number" lines. Any missing or garbled input is an error.
+
+namespace eval figures {
+    # ALIVE LIMITS
+    variable vref_low 0.35
+    variable vref_high 0.65
+    # The start-up is released once its fire net is below this share of vdd.
+    variable fire_share 0.2
+    # Typical normal-mode supply current of the whole circuit at each corner, in A
+    # (function bench, schematic). A live core draws at least a fifth of it; a dead
+    # one draws leakage only.
+    variable idd_typical [dict create tt 24.6e-9 slow_cold 8.0e-9 fast_hot 71.0e-9 \
+        fs_cold 4.26e-9 sf_hot 116.0e-9]
+    variable alive_share 0.2
+    # A core that collapses on a selection change stays low for tens of us, while the
+    # displacement current of a switching edge lasts well under 1 us.
+    variable branch_window 10e-6
+    # A sweep point is settled once VREF moves less than this over its last 0.5 ms.
+    variable settle_limit 20e-6
+
+    # Printed in place of a figure when the core is dead or a check does not hold.
+    variable failing [dict create \
+        vref_mv 0 tc_ppm 99999 sensitivity_ppm_per_v 99999 psrr_100hz_db 0 \
+        idd_na 99999 error_pct 100 tc_within_80ppm 0 pin_error_mv 9999 \
+        vref_shift_mv 9999 phase_margin_deg 0 copy_error_pct 100 \
+        bufin_offset_mv 9999 branch_min_ratio 0 margin_mv -9999]
+}
+
+# READERS
+
+proc figures::number {text what} {
+    if {![string is double -strict $text] || [string match -nocase *nan* $text] \
+            || [string match -nocase *inf* $text]} {
+        error "$what: '$text' is not a number"
+    }
+    return [expr {double($text)}]
+}
+
+proc figures::read_pairs {path} {
+    if {![file readable $path]} { error "missing file $path" }
+    set channel [open $path]
+    set lines [split [read $channel] \n]
+    close $channel
+    set pairs [dict create]
+    foreach line $lines {
+        set line [string trim $line]
+        if {$line eq ""} continue
+        if {[llength $line] != 2} { error "$path: garbled line '$line'" }
+        lassign $line key value
+        dict set pairs $key [number $value "$path $key"]
+    }
+    if {[dict size $pairs] == 0} { error "$path: no values" }
+    return $pairs
+}
+
+proc figures::pair {pairs key path} {
+    if {![dict exists $pairs $key]} { error "$path: no value for $key" }
+    return [dict get $pairs $key]
+}
+
+# A table written by ngspice's wrdata with wr_singlescale and wr_vecnames:
+# one header line of names, then rows of numbers.
+proc figures::read_table {path} {
+    if {![file readable $path]} { error "missing file $path" }
+    set channel [open $path]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    if {[llength $lines] < 2} { error "$path: no data rows" }
+    set names [lindex $lines 0]
+    set columns [dict create]
+    foreach name $names { dict set columns $name {} }
+    if {[dict size $columns] != [llength $names]} { error "$path: repeated column name" }
+    set row 1
+    foreach line [lrange $lines 1 end] {
+        incr row
+        if {[llength $line] != [llength $names]} { error "$path: row $row has [llength $line] values, not [llength $names]" }
+        foreach name $names value $line {
+            dict lappend columns $name [number $value "$path row $row"]
+        }
+    }
+    return $columns
+}
+
+proc figures::column {table name path} {
+    if {![dict exists $table $name]} { error "$path: no column $name" }
+    return [dict get $table $name]
+}
+
+# ARITHMETIC
+
+proc figures::minimum {values} {
+    if {[llength $values] == 0} { error "minimum of nothing" }
+    return [tcl::mathfunc::min {*}$values]
+}
+
+proc figures::maximum {values} {
+    if {[llength $values] == 0} { error "maximum of nothing" }
+    return [tcl::mathfunc::max {*}$values]
+}
+
+proc figures::mean {values} {
+    if {[llength $values] == 0} { error "mean of nothing" }
+    return [expr {[tcl::mathfunc::sum {*}$values] / double([llength $values])}]
+}
+
+proc tcl::mathfunc::sum {args} {
+    set total 0.0
+    foreach value $args { set total [expr {$total + $value}] }
+    return $total
+}
+
+# Linear interpolation on an ascending abscissa; outside it is an error.
+proc figures::interpolate {xs ys x} {
+    set count [llength $xs]
+    if {$count < 2 || $count != [llength $ys]} { error "interpolation needs two or more points" }
+    if {$x < [lindex $xs 0] || $x > [lindex $xs end]} {
+        error "$x lies outside [lindex $xs 0] to [lindex $xs end]"
+    }
+    for {set i 1} {$i < $count} {incr i} {
+        set x0 [lindex $xs [expr {$i - 1}]]
+        set x1 [lindex $xs $i]
+        if {$x1 <= $x0} { error "abscissa not ascending at point $i" }
+        if {$x <= $x1} {
+            set y0 [lindex $ys [expr {$i - 1}]]
+            set y1 [lindex $ys $i]
+            return [expr {$y0 + double($y1 - $y0) * ($x - $x0) / ($x1 - $x0)}]
+        }
+    }
+}
+
+# Effective coefficient by the box method, in ppm per degree.
+proc figures::box_tc_ppm {temps vrefs reference_temp} {
+    set span [expr {double([maximum $temps] - [minimum $temps])}]
+    if {$span <= 0} { error "temperature sweep has no span" }
+    set reference [interpolate $temps $vrefs $reference_temp]
+    if {$reference <= 0} { error "reference value $reference is not positive" }
+    return [expr {1e6 * ([maximum $vrefs] - [minimum $vrefs]) / ($span * $reference)}]
+}
+
+# Line sensitivity: the spread of VREF over the supply range, per volt, over its mean.
+proc figures::line_ppm_per_v {vdds vrefs} {
+    set span [expr {double([maximum $vdds] - [minimum $vdds])}]
+    if {$span <= 0} { error "supply sweep has no span" }
+    set average [mean $vrefs]
+    if {$average <= 0} { error "mean VREF $average is not positive" }
+    return [expr {1e6 * ([maximum $vrefs] - [minimum $vrefs]) / ($span * $average)}]
+}
+
+# Value of a dB curve at one frequency, interpolated in log frequency.
+proc figures::db_at {freqs values frequency} {
+    set logs {}
+    foreach f $freqs {
+        if {$f <= 0} { error "frequency $f is not positive" }
+        lappend logs [expr {log10($f)}]
+    }
+    return [interpolate $logs $values [expr {log10($frequency)}]]
+}
+
+# Phase margin of a loop gain T given as magnitude (dB) and phase (degrees).
+# The phase is unwrapped from its low-frequency value; the margin is taken at the
+# first downward 0 dB crossing, 180 degrees plus the phase there.
+proc figures::phase_margin {freqs mags phases} {
+    set count [llength $freqs]
+    if {$count < 2 || [llength $mags] != $count || [llength $phases] != $count} {
+        error "loop gain needs matching columns of two or more points"
+    }
+    if {[lindex $mags 0] <= 0} { error "loop gain is below unity at the lowest frequency" }
+    set unwrapped [list [lindex $phases 0]]
+    for {set i 1} {$i < $count} {incr i} {
+        set step [expr {[lindex $phases $i] - [lindex $phases [expr {$i - 1}]]}]
+        set step [expr {$step - 360.0 * round($step / 360.0)}]
+        lappend unwrapped [expr {[lindex $unwrapped end] + $step}]
+    }
+    set start [lindex $unwrapped 0]
+    set start [expr {$start - 360.0 * round($start / 360.0)}]
+    set offset [expr {$start - [lindex $unwrapped 0]}]
+    if {$start > 5.0} {
+        return -code error -errorcode POSITIVE_FEEDBACK \
+            [format "loop gain phase starts at %+.1f degrees, so the feedback is positive" $start]
+    }
+    for {set i 1} {$i < $count} {incr i} {
+        set m0 [lindex $mags [expr {$i - 1}]]
+        set m1 [lindex $mags $i]
+        if {$m0 > 0 && $m1 <= 0} {
+            set share [expr {double($m0) / ($m0 - $m1)}]
+            set p0 [lindex $unwrapped [expr {$i - 1}]]
+            set p1 [lindex $unwrapped $i]
+            set phase [expr {$p0 + $share * ($p1 - $p0) + $offset}]
+            return [expr {180.0 + $phase}]
+        }
+    }
+    error "loop gain never falls through unity"
+}
+
+# Error of a settling waveform at one time against its value at a later time, in percent.
+proc figures::settle_error_pct {times values check_time final_time} {
+    if {$check_time >= $final_time} { error "check time $check_time is not before final time $final_time" }
+    set final [interpolate $times $values $final_time]
+    if {$final == 0} { error "final value is zero" }
+    set early [interpolate $times $values $check_time]
+    return [expr {100.0 * abs($early - $final) / abs($final)}]
+}
+
+# Least mean of a waveform over any window of the given width inside from..to,
+# with the windows stepped by a quarter width. The integral is trapezoidal.
+proc figures::least_window_mean {times values from to width} {
+    if {$width <= 0 || $to - $from < $width * (1 - 1e-9)} { error "window $width does not fit in $from to $to" }
+    set integral [list 0.0]
+    for {set i 1} {$i < [llength $times]} {incr i} {
+        set t0 [lindex $times [expr {$i - 1}]]
+        set t1 [lindex $times $i]
+        set area [expr {0.5 * ([lindex $values [expr {$i - 1}]] + [lindex $values $i]) * ($t1 - $t0)}]
+        lappend integral [expr {[lindex $integral end] + $area}]
+    }
+    set least {}
+    set steps [expr {int(floor(4.0 * ($to - $from) / $width - 4.0 + 1e-9))}]
+    for {set k 0} {$k <= $steps} {incr k} {
+        set end [expr {min($from + 0.25 * $width * $k + $width, $to)}]
+        set mean [expr {([interpolate $times $integral $end] \
+            - [interpolate $times $integral [expr {$end - $width}]]) / $width}]
+        if {$least eq "" || $mean < $least} { set least $mean }
+    }
+    return $least
+}
+
+# LIVENESS
+
+# Returns an empty string for a live core, else the reason it is judged dead.
+proc figures::idd_alive {corner} {
+    variable idd_typical
+    variable alive_share
+    if {![dict exists $idd_typical $corner]} { error "no typical supply current for corner '$corner'" }
+    return [expr {$alive_share * [dict get $idd_typical $corner]}]
+}
+
+proc figures::dead_reason {idd vdd fire vref corner} {
+    variable vref_low
+    variable vref_high
+    variable fire_share
+    set idd_alive [idd_alive $corner]
+    if {$vdd <= 0} { return "supply $vdd V is not up" }
+    if {$idd < $idd_alive} { return [format "supply current %.3g A is under %.3g A" $idd $idd_alive] }
+    if {$fire > $fire_share * $vdd} { return [format "start-up still fires (%.3f V)" $fire] }
+    if {$vref < $vref_low || $vref > $vref_high} { return [format "VREF %.4f V is outside %.2f to %.2f V" $vref $vref_low $vref_high] }
+    return ""
+}
+
+proc figures::alive_file {folder {prefix ""}} {
+    set path [file join $folder ${prefix}alive.dat]
+    set pairs [read_pairs $path]
+    global env
+    if {![info exists env(SIGNOFF_CORNER)]} { error "SIGNOFF_CORNER is not set" }
+    return [dead_reason [pair $pairs idd_a $path] [pair $pairs vdd_v $path] \
+        [pair $pairs fire_v $path] [pair $pairs vref_v $path] $env(SIGNOFF_CORNER)]
+}
+
+# OUTPUT
+
+proc figures::emit {name value} {
+    puts [format "%s = %.6g" $name $value]
+}
+
+proc figures::emit_failing {names reason} {
+    variable failing
+    puts "dead or invalid run: $reason"
+    foreach name $names { emit $name [dict get $failing $name] }
+}
+
+# Every point of a sweep must keep VREF in its window, the start-up released, and
+# VREF settled between its two readings.
+proc figures::sweep_reason {vdds fires vrefs earlies} {
+    variable vref_low
+    variable vref_high
+    variable fire_share
+    variable settle_limit
+    foreach vdd $vdds fire $fires vref $vrefs early $earlies {
+        if {$fire > $fire_share * $vdd} { return [format "start-up fires in the sweep (%.3f V)" $fire] }
+        if {$vref < $vref_low || $vref > $vref_high} { return [format "VREF %.4f V in the sweep" $vref] }
+        if {abs($vref - $early) > $settle_limit} {
+            return [format "VREF still moves by %.1f uV at the end of a sweep point" [expr {1e6 * abs($vref - $early)}]]
+        }
+    }
+    return ""
+}
+
+# BENCHES
+
+proc figures::bench_function {folder} {
+    set names {vref_mv bufin_offset_mv}
+    set reason [alive_file $folder]
+    if {$reason ne ""} { emit_failing $names $reason; return }
+    set path [file join $folder function.dat]
+    set pairs [read_pairs $path]
+    emit vref_mv [expr {1e3 * [pair $pairs vref_v $path]}]
+    set alive [read_pairs [file join $folder alive.dat]]
+    emit idd_normal_na [expr {1e9 * [pair $alive idd_a alive.dat]}]
+    emit bufin_offset_mv [expr {1e3 * abs([pair $pairs bufin_v $path] - [pair $pairs vref_v $path])}]
+    foreach node {vref ve vg1} {
+        set pin [pair $pairs pin_${node}_v $path]
+        set tapped [pair $pairs node_${node}_v $path]
+        emit pin_${node}_mv [expr {1e3 * $pin}]
+        emit pin_${node}_error_mv [expr {1e3 * abs($pin - $tapped)}]
+    }
+    set unit [pair $pairs unit_a $path]
+    if {$unit <= 0} { error "$path: unit current $unit is not positive" }
+    emit icopy_ratio [expr {[pair $pairs itest_a $path] / $unit}]
+}
+
+proc figures::bench_tc {folder {names {tc_ppm}}} {
+    set reason [alive_file $folder]
+    if {$reason ne ""} { emit_failing $names $reason; return {} }
+    set path [file join $folder tc.dat]
+    set table [read_table $path]
+    set temps [column $table temp $path]
+    set vrefs [column $table vref $path]
+    set reason [sweep_reason [column $table vdd $path] [column $table fire $path] $vrefs \
+        [column $table vref_early $path]]
+    if {$reason eq "" && ([minimum $temps] > 0 || [maximum $temps] < 70)} {
+        error "$path: temperature sweep does not cover 0 to 70 C"
+    }
+    if {$reason ne ""} { emit_failing $names $reason; return {} }
+    set tc [box_tc_ppm $temps $vrefs 27]
+    emit tc_ppm $tc
+    return [list $tc [interpolate $temps $vrefs 27]]
+}
+
+proc figures::bench_mismatch {folder} {
+    set names {tc_ppm vref_mv tc_within_80ppm}
+    set result [bench_tc $folder $names]
+    if {$result eq ""} return
+    lassign $result tc vref
+    emit vref_mv [expr {1e3 * $vref}]
+    emit tc_within_80ppm [expr {$tc <= 80.0 ? 1 : 0}]
+}
+
+proc figures::bench_line {folder} {
+    set names {sensitivity_ppm_per_v}
+    set reason [alive_file $folder]
+    if {$reason ne ""} { emit_failing $names $reason; return }
+    set path [file join $folder line.dat]
+    set table [read_table $path]
+    set vdds [column $table vdd $path]
+    set vrefs [column $table vref $path]
+    set reason [sweep_reason $vdds [column $table fire $path] $vrefs [column $table vref_early $path]]
+    if {$reason ne ""} { emit_failing $names $reason; return }
+    if {[minimum $vdds] > 1.4 + 1e-3 || [maximum $vdds] < 1.95 - 1e-3} {
+        error "$path: supply steps do not cover 1.4 to 1.95 V"
+    }
+    emit sensitivity_ppm_per_v [line_ppm_per_v $vdds $vrefs]
+}
+
+proc figures::bench_psrr {folder} {
+    set names {psrr_100hz_db}
+    set reason [alive_file $folder]
+    if {$reason ne ""} { emit_failing $names $reason; return }
+    set alive [read_pairs [file join $folder alive.dat]]
+    set path [file join $folder op.dat]
+    set op [read_pairs $path]
+    if {abs([pair $op vref_v $path] - [pair $alive vref_v alive.dat]) > 1e-3} {
+        emit_failing $names "the operating point is not the live state of the transient"
+        return
+    }
+    set path [file join $folder psrr.dat]
+    set table [read_table $path]
+    emit psrr_100hz_db [db_at [column $table frequency $path] [column $table gain_db $path] 100]
+}
+
+proc figures::bench_current {folder} {
+    set names {idd_na}
+    set reason [alive_file $folder]
+    if {$reason ne ""} { emit_failing $names $reason; return }
+    set path [file join $folder alive.dat]
+    emit idd_na [expr {1e9 * [pair [read_pairs $path] idd_a $path]}]
+}
+
+proc figures::bench_startup {folder} {
+    set names {error_pct}
+    set reason [alive_file $folder]
+    if {$reason ne ""} { emit_failing $names $reason; return }
+    set path [file join $folder startup.dat]
+    set table [read_table $path]
+    set times [column $table time $path]
+    set vrefs [column $table vref $path]
+    set path [file join $folder events.dat]
+    set events [read_pairs $path]
+    emit error_pct [settle_error_pct $times $vrefs [pair $events check_s $path] [pair $events final_s $path]]
+}
+
+# Each case is a supply event followed by a check 1 ms later against the final value.
+proc figures::bench_startup_cases {folder} {
+    set cases {ramp_10ms dip step_up step_down}
+    set names {}
+    foreach name $cases { lappend names ${name}_error_pct }
+    set reason [alive_file $folder]
+    if {$reason ne ""} {
+        variable failing
+        puts "dead or invalid run: $reason"
+        foreach name $names { emit $name [dict get $failing error_pct] }
+        return
+    }
+    set path [file join $folder startup.dat]
+    set table [read_table $path]
+    set times [column $table time $path]
+    set vrefs [column $table vref $path]
+    set path [file join $folder events.dat]
+    set events [read_pairs $path]
+    foreach name $cases {
+        set check [pair $events ${name}_check_s $path]
+        set final [pair $events ${name}_final_s $path]
+        emit ${name}_error_pct [settle_error_pct $times $vrefs $check $final]
+    }
+}
+
+# Dwell records, one line each: selection, then pin, tapped node and VREF at the end
+# of the dwell, then the window (s) over which the core copy current is watched.
+# branch.dat holds that current (itest) over the whole run.
+proc figures::bench_testmode {folder} {
+    variable branch_window
+    set names {pin_error_mv vref_shift_mv branch_min_ratio}
+    set reason [alive_file $folder]
+    if {$reason ne ""} { emit_failing $names $reason; return }
+    set path [file join $folder dwells.dat]
+    if {![file readable $path]} { error "missing file $path" }
+    set channel [open $path]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    if {[llength $lines] == 0} { error "$path: no dwells" }
+    set alive [read_pairs [file join $folder alive.dat]]
+    set normal [pair $alive vref_v alive.dat]
+    set table [read_table [file join $folder branch.dat]]
+    set times [column $table time branch.dat]
+    set currents [column $table itest branch.dat]
+    foreach line $lines {
+        if {[llength $line] != 6} { error "$path: garbled line '$line'" }
+        lassign $line selection pin node vref from to
+        if {$selection ni {vref ve vg1}} { error "$path: unknown selection '$selection'" }
+        foreach value [list $pin $node $vref $from $to] { number $value $path }
+        set settled [least_window_mean $times $currents [expr {$to - 4 * $branch_window}] $to [expr {4 * $branch_window}]]
+        if {$settled <= 0} { error "$path: settled copy current $settled is not positive" }
+        set least [least_window_mean $times $currents $from $to $branch_window]
+        puts "dwell $selection"
+        emit pin_error_mv [expr {1e3 * abs($pin - $node)}]
+        emit vref_shift_mv [expr {1e3 * abs($vref - $normal)}]
+        emit branch_min_ratio [expr {$least / $settled}]
+    }
+}
+
+# Files per selection: SELECTION_alive.dat, SELECTION_op.dat and SELECTION_loop.dat.
+proc figures::bench_buffer_loop {folder} {
+    set names {phase_margin_deg}
+    foreach selection {vref ve vg1} {
+        set reason [alive_file $folder ${selection}_]
+        if {$reason eq ""} {
+            set alive [read_pairs [file join $folder ${selection}_alive.dat]]
+            set op [read_pairs [file join $folder ${selection}_op.dat]]
+            if {abs([pair $op vref_v op.dat] - [pair $alive vref_v alive.dat]) > 1e-3} {
+                set reason "the operating point is not the live state of the transient"
+            }
+        }
+        puts "selection $selection"
+        if {$reason ne ""} { emit_failing $names $reason; continue }
+        set path [file join $folder ${selection}_loop.dat]
+        set table [read_table $path]
+        if {[catch {phase_margin [column $table frequency $path] [column $table gain_db $path] \
+                [column $table phase_deg $path]} margin options]} {
+            if {[dict get $options -errorcode] ne "POSITIVE_FEEDBACK"} { return -options $options $margin }
+            emit_failing $names $margin
+            continue
+        }
+        emit phase_margin_deg $margin
+    }
+}
+
+# Copy error of itest against the core unit current, at each compliance end.
+proc figures::bench_itest {folder} {
+    set names {copy_error_pct}
+    set reason [alive_file $folder]
+    if {$reason ne ""} { emit_failing $names $reason; return }
+    set path [file join $folder itest.dat]
+    set pairs [read_pairs $path]
+    foreach end {low high} {
+        set unit [pair $pairs unit_${end}_a $path]
+        if {$unit <= 0} { error "$path: unit current $unit is not positive" }
+        emit itest_${end}_v [pair $pairs pin_${end}_v $path]
+        emit copy_error_pct [expr {abs([pair $pairs itest_${end}_a $path] / $unit - 1.0) * 100.0}]
+    }
+}
+
+# Saturation margin: |VDS| less the thermal voltages each device needs, at the run's
+# temperature. headroom.dat lines: "device vds_v thermal_voltages".
+proc figures::thermal_voltage {temp_c} {
+    return [expr {8.617333e-5 * ($temp_c + 273.15)}]
+}
+
+proc figures::bench_headroom {folder} {
+    set names {margin_mv}
+    set reason [alive_file $folder]
+    if {$reason ne ""} { emit_failing $names $reason; return }
+    set alive [read_pairs [file join $folder alive.dat]]
+    set phit [thermal_voltage [pair $alive temp_c alive.dat]]
+    set path [file join $folder headroom.dat]
+    if {![file readable $path]} { error "missing file $path" }
+    set channel [open $path]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    if {[llength $lines] == 0} { error "$path: no devices" }
+    foreach line $lines {
+        if {[llength $line] != 3} { error "$path: garbled line '$line'" }
+        lassign $line device vds multiple
+        set vds [number $vds "$path $device"]
+        set multiple [number $multiple "$path $device"]
+        puts "device $device"
+        emit margin_mv [expr {1e3 * (abs($vds) - $multiple * $phit)}]
+    }
+}
+
+# MAIN
+
+proc figures::main {arguments} {
+    global env
+    if {[llength $arguments] < 1 || [llength $arguments] > 2} {
+        error "usage: figures.tcl BENCH ?RUN_FOLDER?"
+    }
+    lassign $arguments bench folder
+    if {$folder eq ""} {
+        if {![info exists env(SIGNOFF_DIR)]} { error "no run folder given and SIGNOFF_DIR is not set" }
+        set folder $env(SIGNOFF_DIR)
+    }
+    if {![file isdirectory $folder]} { error "run folder $folder does not exist" }
+    if {[info commands ::figures::bench_$bench] eq ""} { error "unknown bench '$bench'" }
+    bench_$bench $folder
+}
+
+if {[info exists argv0] && [file tail $argv0] eq "figures.tcl"} {
+    if {[catch {figures::main $argv} message]} {
+        puts stderr "figures.tcl: $message"
+        exit 1
+    }
+}

@@ -1,0 +1,123 @@
+#!/usr/bin/env tclsh
+# Known-answer tests of bench/figures.tcl. Exits non-zero on any failure.
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root bench figures.tcl]
+
+set failures 0
+set count 0
+
+proc check {name condition} {
+    global failures count
+    incr count
+    if {![uplevel 1 [list expr $condition]]} {
+        incr ::failures
+        puts "FAIL $name"
+    }
+}
+
+proc near {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance}
+}
+
+proc raises {script pattern} {
+    if {![catch {uplevel 1 $script} message]} { return 0 }
+    string match $pattern $message
+}
+
+# BOX METHOD
+set temps {0 10 20 30 40 50 60 70}
+set rising {}
+set falling {}
+foreach t $temps {
+    lappend rising [expr {0.45 + 1e-4 * $t / 70.0}]
+    lappend falling [expr {0.45 + 1e-4 - 1e-4 * $t / 70.0}]
+}
+check tc_rising {[near [figures::box_tc_ppm $temps $rising 27] 3.17433 1e-4]}
+# Both orders of the same spread give the same coefficient.
+check tc_falling {[near [figures::box_tc_ppm $temps $falling 27] [expr {100.0 / (70 * (0.45 + 1e-4 - 1e-4 * 27 / 70.0))}] 1e-4]}
+set bowed {0.4500 0.4503 0.4505 0.4506 0.4505 0.4503 0.4500 0.4496}
+check tc_worst_inside {[near [figures::box_tc_ppm $temps $bowed 30] [expr {1e6 * 0.001 / (70 * 0.4506)}] 1e-4]}
+check tc_outside_range {[raises {figures::box_tc_ppm $temps $rising 80} "*outside*"]}
+check tc_flat_temps {[raises {figures::box_tc_ppm {27 27} {0.45 0.45} 27} "*no span*"]}
+
+# LINE
+set supplies {1.4 1.5 1.6 1.7 1.8 1.95}
+set vrefs {0.4500 0.4502 0.4504 0.4506 0.4508 0.4511}
+check line_known {[near [figures::line_ppm_per_v $supplies $vrefs] [expr {0.0011 / (0.55 * [figures::mean $vrefs]) * 1e6}] 1e-3]}
+check line_reversed {[near [figures::line_ppm_per_v $supplies [lreverse $vrefs]] [figures::line_ppm_per_v $supplies $vrefs] 1e-9]}
+
+# INTERPOLATION
+check db_at_point {[near [figures::db_at {10 100 1000} {-60 -58 -50} 100] -58 1e-9]}
+check db_at_log_midpoint {[near [figures::db_at {10 100 1000} {-60 -58 -50} [expr {sqrt(10 * 100)}]] -59 1e-9]}
+check interpolate_descending {[raises {figures::interpolate {3 2 1} {1 2 3} 2.5} "*"]}
+
+# PHASE MARGIN
+set freqs {1e3 1e4 1e5 1e6}
+check pm_known {[near [figures::phase_margin $freqs {20 10 -10 -30} {-100 -110 -130 -170}] 60 1e-9]}
+check pm_wrapped {[near [figures::phase_margin {1 10 100 1000} {40 20 10 -10} {-10 -90 -150 170}] 10 1e-9]}
+check pm_first_crossing {[near [figures::phase_margin {1 10 100 1000 1e4} {10 -10 5 -5 -20} {-80 -100 -120 -140 -170}] 90 1e-9]}
+check pm_sign_swapped {[raises {figures::phase_margin $freqs {20 10 -10 -30} {80 70 50 10}} "*positive*"]}
+check pm_never_unity {[raises {figures::phase_margin $freqs {40 30 20 10} {-90 -100 -110 -120}} "*never falls*"]}
+check pm_below_unity {[raises {figures::phase_margin $freqs {-1 -10 -20 -30} {-90 -100 -110 -120}} "*below unity*"]}
+
+# SETTLING
+set times {0 1e-4 1.1e-3 5e-3 1e-2}
+set values {0 0.2 0.44 0.449 0.45}
+check settle_known {[near [figures::settle_error_pct $times $values 1.1e-3 1e-2] 2.22222 1e-4]}
+check settle_swapped_edges {[raises {figures::settle_error_pct $times $values 1e-2 1.1e-3} "*not before*"]}
+check settle_overshoot {[near [figures::settle_error_pct $times {0 0.2 0.46 0.451 0.45} 1.1e-3 1e-2] 2.22222 1e-4]}
+
+# WINDOW MEANS
+set times {0 1e-4 1.00001e-4 1.2e-4 1.20001e-4 3e-4}
+set values {1.0 1.0 0.5 0.5 1.0 1.0}
+check window_dip {[near [figures::least_window_mean $times $values 0 3e-4 10e-6] 0.5 1e-3]}
+check window_wide {[near [figures::least_window_mean $times $values 0 3e-4 40e-6] [expr {(20 * 0.5 + 20 * 1.0) / 40.0}] 2e-3]}
+check window_outside_dip {[near [figures::least_window_mean $times $values 1.5e-4 3e-4 10e-6] 1.0 1e-9]}
+check window_too_wide {[raises {figures::least_window_mean $times $values 0 5e-6 10e-6} "*does not fit*"]}
+
+# LIVENESS
+check alive_ok {[figures::dead_reason 2.4e-8 1.8 0.01 0.45 tt] eq ""}
+check alive_fs_cold {[figures::dead_reason 4.0e-9 1.4 0.01 0.56 fs_cold] eq ""}
+check dead_low_current {[string match "*supply current*" [figures::dead_reason 4.0e-9 1.8 0.01 0.45 tt]]}
+check dead_low_current_hot {[string match "*supply current*" [figures::dead_reason 2.0e-8 1.95 0.01 0.60 sf_hot]]}
+check dead_unknown_corner {[raises {figures::dead_reason 2.4e-8 1.8 0.01 0.45 nocorner} "*no typical*"]}
+check dead_firing {[string match "*still fires*" [figures::dead_reason 2.4e-8 1.8 1.7 0.45 tt]]}
+check dead_low_vref {[string match "*outside*" [figures::dead_reason 2.4e-8 1.8 0.01 0.30 tt]]}
+check dead_high_vref {[string match "*outside*" [figures::dead_reason 2.4e-8 1.8 0.01 0.70 tt]]}
+check dead_no_supply {[string match "*not up*" [figures::dead_reason 2.4e-8 0 0.0 0.45 tt]]}
+
+# THERMAL VOLTAGE
+check thermal_voltage_27 {[near [figures::thermal_voltage 27] 0.025865 1e-6]}
+check thermal_voltage_0 {[near [figures::thermal_voltage 0] 0.023539 1e-6]}
+
+# READERS
+check number_nan {[raises {figures::number nan x} "*not a number*"]}
+check number_text {[raises {figures::number 0.4x x} "*not a number*"]}
+
+# RUN FOLDERS
+# Each case holds a bench name, the data files and the expected output. An expected
+# output that starts with "error:" must make the script fail with that text.
+set script [file join $root bench figures.tcl]
+set env(SIGNOFF_CORNER) tt
+check case_no_corner {[catch {exec env -u SIGNOFF_CORNER tclsh $script tc [file join $root tests cases figures tc_live] 2>@1} message] && [string match "*SIGNOFF_CORNER*" $message]}
+foreach folder [lsort [glob -type d [file join $root tests cases figures *]]] {
+    set name [file tail $folder]
+    set channel [open [file join $folder bench]]
+    set bench [string trim [read $channel]]
+    close $channel
+    set channel [open [file join $folder expected.txt]]
+    set expected [string trim [read $channel]]
+    close $channel
+    set failed [catch {exec tclsh $script $bench $folder 2>@1} output]
+    set output [string trim $output]
+    if {[string match "error:*" $expected]} {
+        set text [string trim [string range $expected 6 end]]
+        check case_$name {$failed && [string first $text $output] >= 0}
+    } else {
+        check case_$name {!$failed && $output eq $expected}
+    }
+}
+
+puts "figures tests: [expr {$count - $failures}] of $count passed"
+exit [expr {$failures > 0}]
