@@ -32,7 +32,7 @@ Every figure below is from the schematic (no layout is drawn yet), from the CI r
 |---|---|---|---|---|
 | VREF after start-up | 350 to 650 mV | 598.3 mV | 566.5 (fs_cold) to 625.3 mV (sf_hot) | met |
 | Temperature coefficient, box, 0 to 70 °C, 1.8 V | ≤ 60 ppm/°C | 24.9 | 108.6 (sf_hot); fs_cold leaves its window above 60 °C | met at tt only |
-| Line sensitivity, 1.4 to 1.95 V | ≤ 3000 ppm/V | 511 | 677 (fs_cold) | met |
+| Line sensitivity, 1.4 to 1.95 V | ≤ 3000 ppm/V | 514 | 677 (fs_cold) | met |
 | Supply rejection at 100 Hz, 1.4 V | ≤ −45 dB | −60.2 | −47.1 (fs_cold) | met |
 | Supply current, normal mode, 1.8 V, 27 °C | ≤ 100 nA | 24.6 nA | tt only | met |
 | VREF error 1 ms after a 100 µs ramp | ≤ 1 % | 0.002 % | 0.91 % (slow_cold) | met |
@@ -70,7 +70,7 @@ The plots are written by `doc/plots/plots.gp` (`make plots`, which needs gnuplot
 | `make typical` | the main job: the whole circuit at tt, printing VREF, the supply current, the test pin for each selection and the itest copy ratio |
 | `make test` | what CI runs (`.ci/run` calls it): the tests of the measurement scripts and of the generated netlists, the pending list, then `signoff run` on each configuration in `signoff/` |
 
-`signoff` is a tool this project needs. It runs the benches at every corner and holds each figure to its row. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`. The CI run also needs ngspice, tclsh and make, and the SKY130 kit in `$PDK_ROOT`. A whole CI run took 4 minutes of wall time on 8 cores.
+`signoff` is a tool this project needs. It runs the benches at every corner and holds each figure to its row. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`. The CI run also needs ngspice, tclsh and make, and the SKY130 kit in `$PDK_ROOT`. A whole CI run (`.ci/run` on a clean clone with an empty HOME) took 207 s of wall time on 8 cores.
 
 ## Devices
 

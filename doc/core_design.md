@@ -104,7 +104,7 @@ These are the figures of a first cut tuned at tt, from the CI run `signoff run s
 | unit current I (nA) | 0.911 | 0.291 | 2.65 | 0.160 | 4.22 | function (M10 current) |
 | supply current, normal mode (nA) | 24.6 | 8.0 | 71.0 | 4.3 | 116.0 | function |
 | tc, 0 to 70 °C at 1.8 V (ppm/°C) | 24.9 | 97.9 | 106.9 | fails above 60 °C | 108.6 | tc |
-| line, 1.4 to 1.95 V (ppm/V) | 511 | 598 | 524 | 677 | 521 | line |
+| line, 1.4 to 1.95 V (ppm/V) | 514 | 607 | 524 | 677 | 521 | line |
 | PSRR at 100 Hz, 1.4 V (dB) | −60.2 | −51.2 | −66.3 | −47.1 | −67.2 | psrr |
 | start-up error at 1.1 ms, 100 µs ramp (%) | 0.002 | 0.91 | 0.0001 | 0.58 | 0.0003 | startup |
 | itest against I, at 0 V / at vdd − 0.4 V (%) | 0.13 / 0.16 | 1.75 / 1.72 | 1.71 / 1.77 | 1.98 / 2.02 | 1.49 / 1.44 | itest |
