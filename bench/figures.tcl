@@ -269,6 +269,18 @@ proc figures::emit_failing {names reason} {
     foreach name $names { emit $name [dict get $failing $name] }
 }
 
+# A small-signal sweep linearises around its own operating point, which must be the
+# live state that the transient reached. Files: PREFIXalive.dat and PREFIXop.dat.
+proc figures::operating_point_reason {folder {prefix ""}} {
+    set alive [read_pairs [file join $folder ${prefix}alive.dat]]
+    set path [file join $folder ${prefix}op.dat]
+    set op [read_pairs $path]
+    if {abs([pair $op vref_v $path] - [pair $alive vref_v alive.dat]) > 1e-3} {
+        return "the operating point is not the live state of the transient"
+    }
+    return ""
+}
+
 # Every point of a sweep must keep VREF in its window, the start-up released, and
 # VREF settled between its two readings.
 proc figures::sweep_reason {vdds fires vrefs earlies} {
@@ -355,14 +367,8 @@ proc figures::bench_line {folder} {
 proc figures::bench_psrr {folder} {
     set names {psrr_100hz_db}
     set reason [alive_file $folder]
+    if {$reason eq ""} { set reason [operating_point_reason $folder] }
     if {$reason ne ""} { emit_failing $names $reason; return }
-    set alive [read_pairs [file join $folder alive.dat]]
-    set path [file join $folder op.dat]
-    set op [read_pairs $path]
-    if {abs([pair $op vref_v $path] - [pair $alive vref_v alive.dat]) > 1e-3} {
-        emit_failing $names "the operating point is not the live state of the transient"
-        return
-    }
     set path [file join $folder psrr.dat]
     set table [read_table $path]
     emit psrr_100hz_db [db_at [column $table frequency $path] [column $table gain_db $path] 100]
@@ -453,13 +459,7 @@ proc figures::bench_buffer_loop {folder} {
     set names {phase_margin_deg}
     foreach selection {vref ve vg1} {
         set reason [alive_file $folder ${selection}_]
-        if {$reason eq ""} {
-            set alive [read_pairs [file join $folder ${selection}_alive.dat]]
-            set op [read_pairs [file join $folder ${selection}_op.dat]]
-            if {abs([pair $op vref_v op.dat] - [pair $alive vref_v alive.dat]) > 1e-3} {
-                set reason "the operating point is not the live state of the transient"
-            }
-        }
+        if {$reason eq ""} { set reason [operating_point_reason $folder ${selection}_] }
         puts "selection $selection"
         if {$reason ne ""} { emit_failing $names $reason; continue }
         set path [file join $folder ${selection}_loop.dat]
