@@ -272,10 +272,11 @@ proc figures::emit_failing {names reason} {
 # A small-signal sweep linearises around its own operating point, which must be the
 # live state that the transient reached. Files: PREFIXalive.dat and PREFIXop.dat.
 proc figures::operating_point_reason {folder {prefix ""}} {
-    set alive [read_pairs [file join $folder ${prefix}alive.dat]]
+    set alive_path [file join $folder ${prefix}alive.dat]
+    set alive [read_pairs $alive_path]
     set path [file join $folder ${prefix}op.dat]
     set op [read_pairs $path]
-    if {abs([pair $op vref_v $path] - [pair $alive vref_v alive.dat]) > 1e-3} {
+    if {abs([pair $op vref_v $path] - [pair $alive vref_v $alive_path]) > 1e-3} {
         return "the operating point is not the live state of the transient"
     }
     return ""
