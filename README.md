@@ -70,7 +70,7 @@ The plots are written by `doc/plots/plots.gp` (`make plots`, which needs gnuplot
 | `make typical` | the main job: the whole circuit at tt, printing VREF, the supply current, the test pin for each selection and the itest copy ratio |
 | `make test` | what CI runs (`.ci/run` calls it): the tests of the measurement scripts and of the generated netlists, the pending list, then `signoff run` on each configuration in `signoff/` |
 
-`signoff` is a tool this project needs. It runs the benches at every corner and holds each figure to its row. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`. The CI run also needs ngspice, tclsh and make, and the SKY130 kit in `$PDK_ROOT`. A whole CI run (`.ci/run` on a clean clone with an empty HOME) took 207 s of wall time on 8 cores.
+`signoff` is a tool this project needs. It runs the benches at every corner and holds each figure to its row. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`. The CI run also needs ngspice, tclsh and make, and the SKY130 kit in `$PDK_ROOT`. A whole CI run (`.ci/run` on a clean clone with an empty HOME) took 144 s of wall time on 8 cores in the run of commit d4656c3 (the run of commit 74e7937 took 207 s on the same machine).
 
 ## Devices
 
