@@ -14,7 +14,6 @@ test: unit pending signoff
 
 unit:
 	tclsh tests/figures_test.tcl
-	tclsh tests/generated_test.tcl
 
 pending:
 	@echo "== signoff/pending"

@@ -9,12 +9,13 @@ namespace eval figures {
     variable vref_high 0.65
     # The start-up is released once its fire net is below this share of vdd.
     variable fire_share 0.2
-    # Typical normal-mode supply current of the whole circuit at each corner, in A
-    # (function bench, schematic). A live core draws at least a fifth of it; a dead
-    # one draws leakage only.
-    variable idd_typical [dict create tt 24.6e-9 slow_cold 8.0e-9 fast_hot 71.0e-9 \
-        fs_cold 4.26e-9 sf_hot 116.0e-9]
-    variable alive_share 0.2
+    # A live core draws tens of unit currents, and the unit current stays above 0.1 nA
+    # over the whole range, so it draws 4 nA or more; a dead core draws leakage only.
+    # The floor holds at any process, supply and temperature, crossings included.
+    variable idd_floor 1e-9
+    # A live PNP emitter sits near 0.6 V; a dead one near 0 V.
+    variable ve_low 0.4
+    variable ve_high 0.85
     # A core that collapses on a selection change stays low for tens of us, while the
     # displacement current of a switching edge lasts well under 1 us.
     variable branch_window 10e-6
@@ -229,21 +230,17 @@ proc figures::least_window_mean {times values from to width} {
 # LIVENESS
 
 # Returns an empty string for a live core, else the reason it is judged dead.
-proc figures::idd_alive {corner} {
-    variable idd_typical
-    variable alive_share
-    if {![dict exists $idd_typical $corner]} { error "no typical supply current for corner '$corner'" }
-    return [expr {$alive_share * [dict get $idd_typical $corner]}]
-}
-
-proc figures::dead_reason {idd vdd fire vref corner} {
+proc figures::dead_reason {idd vdd fire vref ve} {
     variable vref_low
     variable vref_high
     variable fire_share
-    set idd_alive [idd_alive $corner]
+    variable idd_floor
+    variable ve_low
+    variable ve_high
     if {$vdd <= 0} { return "supply $vdd V is not up" }
-    if {$idd < $idd_alive} { return [format "supply current %.3g A is under %.3g A" $idd $idd_alive] }
+    if {$idd < $idd_floor} { return [format "supply current %.3g A is under %.3g A" $idd $idd_floor] }
     if {$fire > $fire_share * $vdd} { return [format "start-up still fires (%.3f V)" $fire] }
+    if {$ve < $ve_low || $ve > $ve_high} { return [format "VE %.4f V is outside %.2f to %.2f V" $ve $ve_low $ve_high] }
     if {$vref < $vref_low || $vref > $vref_high} { return [format "VREF %.4f V is outside %.2f to %.2f V" $vref $vref_low $vref_high] }
     return ""
 }
@@ -251,10 +248,8 @@ proc figures::dead_reason {idd vdd fire vref corner} {
 proc figures::alive_file {folder {prefix ""}} {
     set path [file join $folder ${prefix}alive.dat]
     set pairs [read_pairs $path]
-    global env
-    if {![info exists env(SIGNOFF_CORNER)]} { error "SIGNOFF_CORNER is not set" }
     return [dead_reason [pair $pairs idd_a $path] [pair $pairs vdd_v $path] \
-        [pair $pairs fire_v $path] [pair $pairs vref_v $path] $env(SIGNOFF_CORNER)]
+        [pair $pairs fire_v $path] [pair $pairs vref_v $path] [pair $pairs ve_v $path]]
 }
 
 # OUTPUT

@@ -32,6 +32,7 @@ tran 1u 6m 0 10u uic
 let idd = -i(vsupply)
 meas tran idd_normal avg idd from=2m to=2.9m
 meas tran vref_normal find v(vref) at=2.9m
+meas tran ve_live find v(xdut.ve) at=2.9m
 meas tran bufin_normal find v(xdut.bufin) at=2.9m
 meas tran fire_normal find v(xdut.xref.xstartup.fire) at=2.9m
 meas tran vdd_normal find v(vdd) at=2.9m
@@ -39,6 +40,7 @@ echo "idd_a $&idd_normal" > alive.dat
 echo "vdd_v $&vdd_normal" >> alive.dat
 echo "fire_v $&fire_normal" >> alive.dat
 echo "vref_v $&vref_normal" >> alive.dat
+echo "ve_v $&ve_live" >> alive.dat
 
 * TEST MODE, ONE MILLISECOND EACH
 meas tran pin_vref find v(atest) at=3.95m

@@ -19,7 +19,7 @@ Catest atest 0 50p
 Vitest itest 0 0.5
 
 .control
-save vref v(vdd) i(vsupply) v(xdut.xref.xstartup.fire)
+save vref v(vdd) i(vsupply) v(xdut.xref.xstartup.fire) v(xdut.ve)
 + @m.xdut.xref.xcore.xm1_1.msky130_fd_pr__nfet_01v8[vds]
 + @m.xdut.xref.xcore.xm3_1.msky130_fd_pr__nfet_01v8[vds]
 + @m.xdut.xref.xcore.xm4_1.msky130_fd_pr__pfet_01v8_lvt[vds]
@@ -43,10 +43,12 @@ meas tran idd_live avg idd from=2m to=3m
 meas tran vdd_live find v(vdd) at=3m
 meas tran fire_live find v(xdut.xref.xstartup.fire) at=3m
 meas tran vref_live find v(vref) at=3m
+meas tran ve_live find v(xdut.ve) at=3m
 echo "idd_a $&idd_live" > alive.dat
 echo "vdd_v $&vdd_live" >> alive.dat
 echo "fire_v $&fire_live" >> alive.dat
 echo "vref_v $&vref_live" >> alive.dat
+echo "ve_v $&ve_live" >> alive.dat
 echo "temp_c $temp" >> alive.dat
 
 * ONE DEVICE OF EACH MATCHED GROUP

@@ -21,7 +21,7 @@ Catest atest 0 50p
 Vitest itest 0 PWL(0 0 5m 0 5.1m {vdd - 0.4})
 
 .control
-save vref v(vdd) i(vsupply) i(vitest) itest v(xdut.xref.xstartup.fire)
+save vref v(vdd) i(vsupply) i(vitest) itest v(xdut.xref.xstartup.fire) v(xdut.ve)
 + @m.xdut.xref.xmirror.xm10.msky130_fd_pr__nfet_01v8[id]
 tran 1u 7m 0 10u uic
 
@@ -31,10 +31,12 @@ meas tran idd_live avg idd from=2m to=2.95m
 meas tran vdd_live find v(vdd) at=2.95m
 meas tran fire_live find v(xdut.xref.xstartup.fire) at=2.95m
 meas tran vref_live find v(vref) at=2.95m
+meas tran ve_live find v(xdut.ve) at=2.95m
 echo "idd_a $&idd_live" > alive.dat
 echo "vdd_v $&vdd_live" >> alive.dat
 echo "fire_v $&fire_live" >> alive.dat
 echo "vref_v $&vref_live" >> alive.dat
+echo "ve_v $&ve_live" >> alive.dat
 
 * COPY AT BOTH ENDS
 let unit = abs(@m.xdut.xref.xmirror.xm10.msky130_fd_pr__nfet_01v8[id])

@@ -24,7 +24,7 @@ Catest atest 0 50p
 Vitest itest 0 0.5
 
 .control
-save vref v(vdd) i(vsupply) v(xdut.xref.xstartup.fire)
+save vref v(vdd) i(vsupply) v(xdut.xref.xstartup.fire) v(xdut.ve)
 tran 2u 49.1m 0 20u uic
 
 let idd = -i(vsupply)
@@ -32,10 +32,12 @@ meas tran idd_live avg idd from=4m to=5m
 meas tran vdd_live find v(vdd) at=5m
 meas tran fire_live find v(xdut.xref.xstartup.fire) at=5m
 meas tran vref_live find v(vref) at=5m
+meas tran ve_live find v(xdut.ve) at=5m
 echo "idd_a $&idd_live" > alive.dat
 echo "vdd_v $&vdd_live" >> alive.dat
 echo "fire_v $&fire_live" >> alive.dat
 echo "vref_v $&vref_live" >> alive.dat
+echo "ve_v $&ve_live" >> alive.dat
 
 * Each level is read at the end of its dwell and 0.5 ms before it.
 echo "vdd vref vref_early fire" > line.dat

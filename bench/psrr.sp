@@ -19,17 +19,19 @@ Catest atest 0 50p
 Vitest itest 0 0.5
 
 .control
-save vref v(vdd) i(vsupply) v(xdut.xref.xstartup.fire)
+save vref v(vdd) i(vsupply) v(xdut.xref.xstartup.fire) v(xdut.ve)
 tran 1u 3m 0 10u uic
 let idd = -i(vsupply)
 meas tran idd_live avg idd from=2m to=3m
 meas tran vdd_live find v(vdd) at=3m
 meas tran fire_live find v(xdut.xref.xstartup.fire) at=3m
 meas tran vref_live find v(vref) at=3m
+meas tran ve_live find v(xdut.ve) at=3m
 echo "idd_a $&idd_live" > alive.dat
 echo "vdd_v $&vdd_live" >> alive.dat
 echo "fire_v $&fire_live" >> alive.dat
 echo "vref_v $&vref_live" >> alive.dat
+echo "ve_v $&ve_live" >> alive.dat
 
 * The small-signal sweep linearises around its own operating point, so that point
 * is written out and compared with the live transient.

@@ -23,17 +23,19 @@ Catest atest 0 50p
 Vitest itest 0 0.5
 
 .control
-save vref v(vdd) i(vsupply) v(xdut.xref.xstartup.fire)
+save vref v(vdd) i(vsupply) v(xdut.xref.xstartup.fire) v(xdut.ve)
 tran 2u 40m 0 10u uic
 let idd = -i(vsupply)
 meas tran idd_live avg idd from=39m to=40m
 meas tran vdd_live find v(vdd) at=40m
 meas tran fire_live find v(xdut.xref.xstartup.fire) at=40m
 meas tran vref_live find v(vref) at=40m
+meas tran ve_live find v(xdut.ve) at=40m
 echo "idd_a $&idd_live" > alive.dat
 echo "vdd_v $&vdd_live" >> alive.dat
 echo "fire_v $&fire_live" >> alive.dat
 echo "vref_v $&vref_live" >> alive.dat
+echo "ve_v $&ve_live" >> alive.dat
 
 * Each check is 1 ms after its event ends; the final value is taken just before the next.
 echo "ramp_10ms_check_s 11e-3" > events.dat

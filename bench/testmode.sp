@@ -34,10 +34,12 @@ meas tran idd_live avg idd from=2m to=2.95m
 meas tran vdd_live find v(vdd) at=2.95m
 meas tran fire_live find v(xdut.xref.xstartup.fire) at=2.95m
 meas tran vref_live find v(vref) at=2.95m
+meas tran ve_live find v(xdut.ve) at=2.95m
 echo "idd_a $&idd_live" > alive.dat
 echo "vdd_v $&vdd_live" >> alive.dat
 echo "fire_v $&fire_live" >> alive.dat
 echo "vref_v $&vref_live" >> alive.dat
+echo "ve_v $&ve_live" >> alive.dat
 
 * DWELLS
 * Each line: selection, then pin, tapped node and VREF 50 us before the dwell ends,

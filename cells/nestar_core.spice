@@ -1,4 +1,3 @@
-* Written by cells/generate.tcl; edit that script, not this file.
 .subckt nestar_core vdd vss ve vg1 vref g4 g6
 
 * BJT

@@ -1,4 +1,3 @@
-* Written by cells/generate.tcl; edit that script, not this file.
 .subckt nestar_mirror vdd vss ve vg1 vref g4 g6 icopy ibias pgate pcas
 
 * NMOS SINKS

@@ -77,15 +77,15 @@ check window_outside_dip {[near [figures::least_window_mean $times $values 1.5e-
 check window_too_wide {[raises {figures::least_window_mean $times $values 0 5e-6 10e-6} "*does not fit*"]}
 
 # LIVENESS
-check alive_ok {[figures::dead_reason 2.4e-8 1.8 0.01 0.45 tt] eq ""}
-check alive_fs_cold {[figures::dead_reason 4.0e-9 1.4 0.01 0.56 fs_cold] eq ""}
-check dead_low_current {[string match "*supply current*" [figures::dead_reason 4.0e-9 1.8 0.01 0.45 tt]]}
-check dead_low_current_hot {[string match "*supply current*" [figures::dead_reason 2.0e-8 1.95 0.01 0.60 sf_hot]]}
-check dead_unknown_corner {[raises {figures::dead_reason 2.4e-8 1.8 0.01 0.45 nocorner} "*no typical*"]}
-check dead_firing {[string match "*still fires*" [figures::dead_reason 2.4e-8 1.8 1.7 0.45 tt]]}
-check dead_low_vref {[string match "*outside*" [figures::dead_reason 2.4e-8 1.8 0.01 0.30 tt]]}
-check dead_high_vref {[string match "*outside*" [figures::dead_reason 2.4e-8 1.8 0.01 0.70 tt]]}
-check dead_no_supply {[string match "*not up*" [figures::dead_reason 2.4e-8 0 0.0 0.45 tt]]}
+check alive_ok {[figures::dead_reason 2.4e-8 1.8 0.01 0.45 0.62] eq ""}
+check alive_least_current {[figures::dead_reason 4.0e-9 1.4 0.01 0.56 0.64] eq ""}
+check dead_leakage {[string match "*supply current*" [figures::dead_reason 0.5e-9 1.8 0.01 0.45 0.62]]}
+check dead_firing {[string match "*still fires*" [figures::dead_reason 2.4e-8 1.8 1.7 0.45 0.62]]}
+check dead_low_vref {[string match "*VREF*outside*" [figures::dead_reason 2.4e-8 1.8 0.01 0.30 0.62]]}
+check dead_high_vref {[string match "*VREF*outside*" [figures::dead_reason 2.4e-8 1.8 0.01 0.70 0.62]]}
+check dead_emitter {[string match "*VE*outside*" [figures::dead_reason 2.4e-8 1.8 0.01 0.45 0.05]]}
+check dead_emitter_high {[string match "*VE*outside*" [figures::dead_reason 2.4e-8 1.8 0.01 0.45 1.2]]}
+check dead_no_supply {[string match "*not up*" [figures::dead_reason 2.4e-8 0 0.0 0.45 0.62]]}
 
 # THERMAL VOLTAGE
 check thermal_voltage_27 {[near [figures::thermal_voltage 27] 0.025865 1e-6]}
@@ -99,8 +99,6 @@ check number_text {[raises {figures::number 0.4x x} "*not a number*"]}
 # Each case holds a bench name, the data files and the expected output. An expected
 # output that starts with "error:" must make the script fail with that text.
 set script [file join $root bench figures.tcl]
-set env(SIGNOFF_CORNER) tt
-check case_no_corner {[catch {exec env -u SIGNOFF_CORNER tclsh $script tc [file join $root tests cases figures tc_live] 2>@1} message] && [string match "*SIGNOFF_CORNER*" $message]}
 foreach folder [lsort [glob -type d [file join $root tests cases figures *]]] {
     set name [file tail $folder]
     set channel [open [file join $folder bench]]

@@ -68,7 +68,7 @@ The plots are written by `doc/plots/plots.gp` (`make plots`, which needs gnuplot
 | Command | What it does |
 |---|---|
 | `make typical` | the main job: the whole circuit at tt, printing VREF, the supply current, the test pin for each selection and the itest copy ratio |
-| `make test` | what CI runs (`.ci/run` calls it): the tests of the measurement scripts and of the generated netlists, the pending list, then `signoff run` on each configuration in `signoff/` |
+| `make test` | what CI runs (`.ci/run` calls it): the tests of the measurement scripts, the pending list, then `signoff run` on each configuration in `signoff/` |
 
 `signoff` is a tool this project needs. It runs the benches at every corner and holds each figure to its row. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`. The CI run also needs ngspice, tclsh and make, and the SKY130 kit in `$PDK_ROOT`. A whole CI run (`.ci/run` on a clean clone with an empty HOME) took 144 s of wall time on 8 cores in the run of commit d4656c3 (the run of commit 74e7937 took 207 s on the same machine).
 
@@ -83,8 +83,8 @@ The circuit uses nfet_01v8, pfet_01v8, pnp_05v5_W0p68L0p68 and cap_mim_m3_1 from
 
 | Path | Contents |
 |---|---|
-| `cells/` | one SPICE subcircuit a file; `nestar.spice` is the top, which decks include. `nestar_core.spice` and `nestar_mirror.spice` are written by `cells/generate.tcl` |
+| `cells/` | one SPICE subcircuit a file; `nestar.spice` is the top, which decks include |
 | `bench/` | ngspice decks, and `figures.tcl`, which turns the data they write into figures |
 | `signoff/` | the configuration, the locked rows and corners, and `pending` |
-| `tests/` | tests of `figures.tcl` (cases in `tests/cases/`) and of the generated netlists |
+| `tests/` | tests of `figures.tcl` (cases in `tests/cases/`) |
 | `doc/` | core design, design notes, design review, plots |
