@@ -3,7 +3,7 @@
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out signoff/nestar.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml))
 
-.PHONY: typical test unit signoff pending device plots clean
+.PHONY: typical test unit signoff pending device slopes plots clean
 
 # MAIN JOB
 typical:
@@ -30,6 +30,14 @@ signoff:
 # One-device parameters (n, VT0, ISQ, m, ISE) for the core equations at typical
 device:
 	$(SIGNOFF) sim signoff/nestar.toml device --corner tt
+
+# Slopes of the parts of VREF and the lvt window at 1.8 V, every corner, schematic
+slopes:
+	@mkdir -p build/slopes; status=0; for corner in tt slow_cold fast_hot fs_cold sf_hot; do \
+		$(SIGNOFF) sim signoff/nestar.toml slopes --corner $$corner --at vdd=1.8 --schematic > /dev/null; \
+		tclsh bench/figures.tcl slopes build/signoff/nestar.sim.slopes/spec/slopes/$${corner}_vdd_1.8 \
+			> build/slopes/$$corner.txt 2>&1 || status=1; \
+	done; cd build/slopes && paste tt.txt slow_cold.txt fast_hot.txt fs_cold.txt sf_hot.txt; exit $$status
 
 # README plots from the last signoff run; needs gnuplot
 plots:

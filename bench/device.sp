@@ -3,6 +3,12 @@ NESTAR device parameters for the core equations
 vdn dn 0 0.6
 vgn gn 0 0.3
 XMN dn gn 0 0 sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* lvt W = L = 4, source at 1 V, drain at 0.4 V, for the same parameters of the lvt pairs.
+* The gate starts 0.4 V above the source, since a fast lvt passes nA at zero drive.
+vsp sp 0 1.0
+vdp dp 0 0.4
+vgp gp 0 0.7
+XMP dp gp sp sp sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * nfet diodes at 1 nA per square, L = 1, 2, 4, 8
 in1 0 n1 1n
 XN1 n1 n1 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -47,6 +53,17 @@ meas dc vt0 find v(gn) when r=0.6666667 cross=last
 meas dc is3 find id when r=0.6666667 cross=last
 let isq_na = is3/3*1e9
 print n_wi vt0 isq_na
+dc vgp 1.4 0 -0.002
+let idp = i(vdp)
+let vsg = 1.0 - v(gp)
+let gmp = deriv(idp)/deriv(vsg)
+let ngmp = idp/(gmp*$phitv + 1e-30)
+meas dc n_lvt find ngmp when idp=1e-10
+let rp = gmp*$phitv*n_lvt/(idp + 1e-30)
+meas dc vt0_lvt find vsg when rp=0.6666667 cross=last
+meas dc is3_lvt find idp when rp=0.6666667 cross=last
+let isq_lvt_na = is3_lvt/3*1e9
+print n_lvt vt0_lvt isq_lvt_na
 dc ie1 0.5n 40n 0.5n
 meas dc va find v(e1) at=1n
 meas dc vb find v(e1) at=10n

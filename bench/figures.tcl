@@ -513,6 +513,58 @@ proc figures::bench_headroom {folder} {
     }
 }
 
+# Change of each part of VREF from 0 to 70 C, each pair against its ideal k/q*ln(ratio),
+# and the window of the upper PMOS devices at both ends: VSG at least 3 thermal
+# voltages, and their gate line 0.1 V or more above vss for the sink under it.
+proc figures::bench_slopes {folder} {
+    variable fire_share
+    set reason [alive_file $folder]
+    if {$reason ne ""} { error "dead core: $reason" }
+    set alive [read_pairs [file join $folder alive.dat]]
+    set vdd [pair $alive vdd_v alive.dat]
+    set path [file join $folder ratios.dat]
+    set ratios [read_pairs $path]
+    set path [file join $folder slopes.dat]
+    set table [read_table $path]
+    set temps [column $table temp $path]
+    if {[llength $temps] != 2 || [lindex $temps 0] != 0 || [lindex $temps 1] != 70} {
+        error "$path: expected rows at 0 and 70 C"
+    }
+    foreach name {vg1 x c vref g4 g6 fire} { set $name [column $table $name $path] }
+    foreach end {0 1} {
+        if {[lindex $fire $end] > $fire_share * $vdd} { error "$path: start-up fires at [lindex $temps $end] C" }
+    }
+    set parts [dict create vg1 [list $vg1 {}] npair [list $x $vg1 npair] \
+        pair1 [list $c $x pair1] pair2 [list $vref $c pair2]]
+    dict for {part spec} $parts {
+        lassign $spec upper lower ratio_key
+        set values {}
+        foreach end {0 1} {
+            set value [lindex $upper $end]
+            if {$lower ne ""} { set value [expr {$value - [lindex $lower $end]}] }
+            lappend values $value
+        }
+        emit ${part}_slope_mv [expr {1e3 * ([lindex $values 1] - [lindex $values 0])}]
+        if {$ratio_key ne ""} {
+            set ratio [pair $ratios $ratio_key ratios.dat]
+            if {$ratio <= 1} { error "ratios.dat: $ratio_key ratio $ratio is not above 1" }
+            set ideal [expr {1e3 * 8.617333e-5 * 70 * log($ratio)}]
+            emit ${part}_ideal_mv $ideal
+            emit ${part}_share [expr {1e3 * ([lindex $values 1] - [lindex $values 0]) / $ideal}]
+        }
+    }
+    emit vref_change_mv [expr {1e3 * ([lindex $vref 1] - [lindex $vref 0])}]
+    foreach end {0 1} tag {cold hot} {
+        set phit [thermal_voltage [lindex $temps $end]]
+        set vsg4 [expr {[lindex $x $end] - [lindex $g4 $end]}]
+        set vsg6 [expr {[lindex $c $end] - [lindex $g6 $end]}]
+        emit vsg4_${tag}_mv [expr {1e3 * $vsg4}]
+        emit vsg6_${tag}_mv [expr {1e3 * $vsg6}]
+        emit saturation_margin_${tag}_mv [expr {1e3 * (min($vsg4, $vsg6) - 3 * $phit)}]
+        emit sink_margin_${tag}_mv [expr {1e3 * (min([lindex $g4 $end], [lindex $g6 $end]) - 0.1)}]
+    }
+}
+
 # MAIN
 
 proc figures::main {arguments} {
