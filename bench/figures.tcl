@@ -27,7 +27,8 @@ namespace eval figures {
         vref_mv 0 tc_ppm 99999 sensitivity_ppm_per_v 99999 psrr_100hz_db 0 \
         idd_na 99999 error_pct 100 tc_within_80ppm 0 pin_error_mv 9999 \
         vref_shift_mv 9999 phase_margin_deg 0 copy_error_pct 100 \
-        bufin_offset_mv 9999 branch_min_ratio 0 margin_mv -9999]
+        bufin_offset_mv 9999 branch_min_ratio 0 margin_mv -9999 \
+        open_idd_ratio 99999 open_pin_mv 9999 open_atest_mv 9999]
 }
 
 # READERS
@@ -511,6 +512,73 @@ proc figures::bench_headroom {folder} {
         puts "device $device"
         emit margin_mv [expr {1e3 * (abs($vds) - $multiple * $phit)}]
     }
+}
+
+# Lines of SELECTION PIN NODE, one for each of vref, ve and vg1.
+proc figures::read_selections {path} {
+    if {![file readable $path]} { error "missing file $path" }
+    set channel [open $path]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    set records [dict create]
+    foreach line $lines {
+        set line [string trim $line]
+        if {$line eq ""} continue
+        if {[llength $line] != 3} { error "$path: garbled line '$line'" }
+        lassign $line key first second
+        if {[dict exists $records $key]} { error "$path: $key appears twice" }
+        dict set records $key [list [number $first "$path $key"] [number $second "$path $key"]]
+    }
+    return $records
+}
+
+# Pin error of each selection, from pins.dat lines "selection pin_v node_v".
+proc figures::bench_offset {folder} {
+    set names {pin_error_mv}
+    set reason [alive_file $folder]
+    if {$reason ne ""} { emit_failing $names $reason; return }
+    set path [file join $folder pins.dat]
+    set records [read_selections $path]
+    foreach selection {vref ve vg1} {
+        if {![dict exists $records $selection]} { error "$path: no reading for $selection" }
+    }
+    if {[dict size $records] != 3} { error "$path: unknown selection among [dict keys $records]" }
+    foreach selection {vref ve vg1} {
+        lassign [dict get $records $selection] pin node
+        puts "selection $selection"
+        emit pin_error_mv [expr {1e3 * abs($pin - $node)}]
+    }
+}
+
+# Two copies from one ramp: low_ with the test pins driven low, open_ with them open.
+# pins.dat lines: "pin ramp_peak_v settled_peak_v"; open.dat: atest_v of the open copy.
+proc figures::bench_open_pins {folder} {
+    set names {open_idd_ratio open_pin_mv open_atest_mv}
+    foreach copy {low open} {
+        set reason [alive_file $folder ${copy}_]
+        if {$reason ne ""} { emit_failing $names "$copy copy: $reason"; return }
+    }
+    set low_path [file join $folder low_alive.dat]
+    set open_path [file join $folder open_alive.dat]
+    set idd_low [pair [read_pairs $low_path] idd_a $low_path]
+    set idd_open [pair [read_pairs $open_path] idd_a $open_path]
+    emit idd_low_na [expr {1e9 * $idd_low}]
+    emit idd_open_na [expr {1e9 * $idd_open}]
+    emit open_idd_ratio [expr {$idd_open / $idd_low}]
+    set path [file join $folder pins.dat]
+    set records [read_selections $path]
+    foreach pin {test_en test_sel1 test_sel0} {
+        if {![dict exists $records $pin]} { error "$path: no reading for $pin" }
+    }
+    if {[dict size $records] != 3} { error "$path: unknown pin among [dict keys $records]" }
+    foreach pin {test_en test_sel1 test_sel0} {
+        lassign [dict get $records $pin] ramp settled
+        puts "pin $pin"
+        emit open_ramp_peak_mv [expr {1e3 * $ramp}]
+        emit open_pin_mv [expr {1e3 * $settled}]
+    }
+    set path [file join $folder open.dat]
+    emit open_atest_mv [expr {1e3 * abs([pair [read_pairs $path] atest_v $path])}]
 }
 
 # MAIN

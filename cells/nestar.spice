@@ -1,11 +1,17 @@
 .subckt nestar vdd vss vref test_en test_sel1 test_sel0 atest itest
 
 * BLOCKS
+* ibias of the reference is left unused: the buffer is biased from its own reference.
 xref vdd vss vref ve vg1 icopy ibias nestar_ref
-xmux vdd vss vref ve vg1 bufin icopy itest sel_vref sel_ve sel_vg1 copy_en nestar_mux
+xmux vdd vss vref ve vg1 bufin icopy itest sel_vref sel_ve sel_vg1 copy_en tap nestar_mux
 * The follower loop is closed here, so that a stability bench can open it in its own copy of this cell.
-xbuffer vdd vss bufin atest atest ibias buf_en nestar_buffer
+xbuffer vdd vss bufin atest atest buf_en tap nestar_buffer
 xlogic vdd vss test_en test_sel1 test_sel0 sel_vref sel_ve sel_vg1 copy_en buf_en nestar_logic
+
+* TEST PIN PULL-DOWNS
+xpull_en vdd vss test_en nestar_pulldown
+xpull_sel1 vdd vss test_sel1 nestar_pulldown
+xpull_sel0 vdd vss test_sel0 nestar_pulldown
 
 * WIRES
 * wire load estimate

@@ -1,4 +1,4 @@
-.subckt nestar_mux vdd vss vref ve vg1 bufin icopy itest sel_vref sel_ve sel_vg1 copy_en
+.subckt nestar_mux vdd vss vref ve vg1 bufin icopy itest sel_vref sel_ve sel_vg1 copy_en tap
 
 * VREF DRIVER
 * A switch closes only when its own select is the only one high and the other two
@@ -79,4 +79,16 @@ XMcp_p cp cpb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.
 * wide gate, so that both devices still pass a few nA in weak inversion at mid-range, 1.4 V, slow_cold
 XMcopy_n icopy cp itest vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMcopy_p icopy cpb itest vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* TAP STATE
+* tap is high while any switch is closed, so it falls at the start of every
+* break-before-make gap and tells the buffer to let go of bufin.
+XMtapb_n1 tap_b gn_vref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMtapb_n2 tap_b gn_ve vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMtapb_n3 tap_b gn_vg1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMtapb_p1 tap_1 gn_vref vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.5 ad=0.37 as=0.37 pd=3.1 ps=3.1
+XMtapb_p2 tap_2 gn_ve tap_1 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.5 ad=0.37 as=0.37 pd=3.1 ps=3.1
+XMtapb_p3 tap_b gn_vg1 tap_2 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.5 ad=0.37 as=0.37 pd=3.1 ps=3.1
+XMtap_n tap tap_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMtap_p tap tap_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
 .ends

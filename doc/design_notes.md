@@ -29,6 +29,14 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - **Settling of 136 to 411 µs at fs_cold after enable.** A 2 nA tail slewed a 1 pF Miller capacitor. The tail is now 20 times the bias current and the Miller capacitor 0.5 pF, which gives 72 to 120 µs.
 - **Slow bias start-up.** A pbias line parked at vdd would take about 300 µs to come down on a 0.2 nA sink (hand estimate, not simulated). While disabled, pbias is held at vss and its rail is opened, so on enable the diode pulls it up with full drive.
 - **Output off leakage of 53 to 84 pA at 70 °C** with a W = 40 µm output device. W = 10 µm gives 10 to 21 pA.
+- **Random offset of 10 mV (1 sigma, tt).** A sensitivity run of the buffer alone (each device's threshold moved by 1 mV, weighted by the kit's mismatch coefficients) gave 10.0 mV: 7.1 mV from the 4 µm² lvt pair, 6.3 mV from the 2 µm² NMOS loads, which pass 1.3 times their threshold error to the input, and 3.4 mV from the PMOS mirror. The pair is now 33/11 µm, the loads 34/4.25 µm and each PMOS leg two 3/20 µm devices in series, in moderate inversion. The same run gives 1.10 mV, and the 50 mismatch samples of the offset bench give 1.18 mV (signoff sim offset, tt, schematic).
+- **The large loads brought the mirror poles down to the crossover.** With the new sizes and the old 0.5 pF the phase margin fell to 8° at tt (development loop run of the buffer alone). The Miller capacitor is now 7 pF, two stacked MIM layers of 42 × 42 µm, and the nulling device W = 4 µm.
+- **A copy of the core current makes the buffer 26 times slower at fs_cold than at sf_hot.** With the tail at 100 unit currents and the Miller capacitor sized for sf_hot, the crossover was 2.5 kHz at fs_cold (development loop run), too slow to settle in a dwell after a preset phase. The first stage is now biased from the local reference of the output stage, which gives 38 to 94 nA of tail current and a crossover of 14 to 36 kHz over the corners and crossings (development loop runs). ibias is no longer used.
+- **Entering test mode with the large pair moved VREF by 111 mV at fs_cold** (testmode development deck). The tail rose from its floating level of 0.13 V to the input plus VSG, and the gate charge of a 363 µm² device came out of VREF. The small pair did the same with 9 fC, which was the 0.77 mV of the first circuit. The gate of the pair is now cut from bufin while the buffer powers up and during every selection change, held by a preset, and joined to bufin only after the buffer has settled (110 to 340 µs later).
+- **Selection changes with the large pair joined moved VREF by up to 3.2 mV at fs_cold** (development deck with the gate joined all the time). A step on bufin that the loop cannot follow at once lends the node hundreds of fC, and a pass through VREF leaves it there. The same cut and join now applies at every change, driven by the tap signal of the mux.
+- **A preset at the cascode bias left a step of 0.26 V at the join.** casc sits at 0.66 to 0.79 V, and joining a gate 0.26 V above VREF made VREF jump 52 mV and end 2.3 mV off at fs_cold. The preset is now a small follower of bufin, so the step at the join is its offset (24 mV sigma). Its wells are at vdd, so it draws no charge from bufin as it powers up.
+- **A transmission gate at 0.8 V and 1.4 V did not conduct at fs_cold.** With its body at vdd the PMOS of the preset switch had a threshold of 1.1 V, and the NMOS had 0.6 V of drive, so the gate of the pair floated 0.17 V above the preset (development transient of the buffer alone). The preset now follows bufin (0.28 to 0.70 V), where the NMOS conducts.
+- **Charge of the switches on bufin.** A 1 µm join switch and a 1/4 µm preset follower input put 0.58 mV on VREF at the VG1 dwell at fs_cold. Minimum sizes (0.42/0.5 µm and 0.42/1 µm) give 0.33 mV (testmode development deck).
 
 ## Mux and decoder
 
@@ -38,3 +46,6 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - **itest switch drop.** With W = 2 µm the drop reached 80 mV at 6 nA in mid-range at slow_cold. W = 4 µm brings it to 52 mV.
 - **Logic leakage.** A minimum-length pfet_01v8 leaks 1.9 nA at fast_hot, against about 17 fA at L = 0.5 µm. Every logic device is 0.5 µm long.
 - **Supply current readings ring.** Single samples of the supply current ring by µA after edges. Supply figures are therefore averages over a window.
+- **The buffer must know when bufin is about to move.** The mux now gives tap, high while any of its switches is closed, so that tap falls at the start of each break-before-make gap and the buffer cuts its input before the next switch closes.
+- **Open test pins float to vdd.** With no pull-down the open_pins bench at tt showed the open pins at 1.8 V, the buffer enabled, 64.5 µA of supply current and atest at 598 mV. Each test pin now has a 0.5/20 µm NMOS to vss with its gate at vdd, which holds an open pin at 2.9 to 3.4 mV against 100 MΩ of leakage to vdd and draws nothing while the pin is low.
+- **A 0.42/20 µm pull-down stopped the testmode bench at slow_cold.** ngspice failed at the initial timepoint of the transient (timestep too small, at the PNP), while 0.42/16, 0.42/8 and 0.5/20 µm all ran (signoff sim testmode --corner slow_cold). The pull-down is 0.5/20 µm.
