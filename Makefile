@@ -3,14 +3,14 @@
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out signoff/nestar.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml))
 
-.PHONY: typical test unit signoff pending device plots clean
+.PHONY: typical test unit layout layout_plot signoff pending device plots clean
 
 # MAIN JOB
 typical:
 	$(SIGNOFF) sim signoff/nestar.toml function --corner tt
 
 # EVERYTHING CI RUNS
-test: unit pending signoff
+test: unit pending layout signoff
 
 unit:
 	tclsh tests/figures_test.tcl
@@ -18,6 +18,15 @@ unit:
 pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
+
+# Drawn reference, written to build/layout by the kit's device generators in Magic
+layout:
+	rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole \
+		-rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+		../../layout/nestar_ref.tcl < /dev/null > magic.log 2>&1
+	@grep "^nestar_ref:" build/layout/magic.log
+	@test -s build/layout/nestar_ref.gds || { tail -20 build/layout/magic.log; exit 1; }
 
 # Each configuration's verdict is its last line; this target's last line is the last verdict.
 signoff:
@@ -34,6 +43,10 @@ device:
 # README plots from the last signoff run; needs gnuplot
 plots:
 	gnuplot doc/plots/plots.gp
+
+# Picture of the drawn reference for the README; needs the klayout Python module
+layout_plot: layout
+	$(PYTHON_EXE) doc/plots/layout.py build/layout/nestar_ref.gds doc/plots/nestar_ref_layout.png
 
 clean:
 	rm -rf build

@@ -317,6 +317,16 @@ proc figures::bench_function {folder} {
     emit icopy_ratio [expr {[pair $pairs itest_a $path] / $unit}]
 }
 
+# VREF of the drawn reference alone, from the same live-core file as the other benches
+proc figures::bench_ref {folder} {
+    set reason [alive_file $folder]
+    if {$reason ne ""} { emit_failing {vref_mv} $reason; return }
+    set path [file join $folder alive.dat]
+    set alive [read_pairs $path]
+    emit vref_mv [expr {1e3 * [pair $alive vref_v $path]}]
+    emit idd_na [expr {1e9 * [pair $alive idd_a $path]}]
+}
+
 proc figures::bench_tc {folder {names {tc_ppm}}} {
     set reason [alive_file $folder]
     if {$reason ne ""} { emit_failing $names $reason; return {} }

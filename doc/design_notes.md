@@ -38,3 +38,26 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - **itest switch drop.** With W = 2 µm the drop reached 80 mV at 6 nA in mid-range at slow_cold. W = 4 µm brings it to 52 mV.
 - **Logic leakage.** A minimum-length pfet_01v8 leaks 1.9 nA at fast_hot, against about 17 fA at L = 0.5 µm. Every logic device is 0.5 µm long.
 - **Supply current readings ring.** Single samples of the supply current ring by µA after edges. Supply figures are therefore averages over a window.
+
+## Layout
+
+Figures here are from development runs on the extracted reference, in a scratch copy whose `nestar_mirror` had its two wire loads deleted and whose `signoff/nestar.toml` had a layout key for `nestar_ref`.
+
+- **Each mirror unit had a drain node of its own.** The first LVS matched nothing in the PMOS array. A unit's mirror drain met only its own cascode source, while the schematic joins the drains of a whole group (sin, sve, sref, scopy), and netgen does not merge series pairs that are then in parallel. Each group now has a bus in every output channel and a track, which made each array row 2.8 µm taller.
+- **Latch-up spacing inside the arrays.** Magic flagged p-diffusion more than 15 µm from an n-tap in the middle of the mirror array (LU.3), and n-diffusion in the deep n-well more than 15 µm from a p-tap (LU.2.1). Tap stripes on local interconnect now run through the channels and end on the rings.
+- **Facing gate heads in the deep n-well.** Rows 1 and 2 of M2 and M3 have their gate contacts face each other, and 10.77 µm between row centres left 0.20 µm of poly spacing against 0.21 µm. The rows are now 10.9 µm apart.
+- **Series links beside a gate contact.** The links of the cascode bias stack pass the next device's gate contact, which the generator draws over the whole length (0.05 µm of metal 1 spacing). The stack devices are drawn with polycov and viagate at 50 %.
+- **The MIM cell always brings its bottom plate up to metal 4** on its right edge, with or without bconnect. Top plates are therefore led out on the other side, and each pair of capacitors is mirrored so that their bottom-plate strips face each other.
+- **A landing too close to a MIM.** A via landing for the Cve top plate sat 1.27 µm from the capacitor (capm.11). It moved to the left end of the ve bus.
+- **Wiring capacitance on pgate costs supply rejection.** The first extraction put 31 fF from pgate to ve and 11 fF to vss, because the pgate bus ran beside the ve bus and across the whole sink array. The same 42 fF added to the schematic took PSRR at 1.4 V from −60.2 to −45.8 dB at tt and from −47.1 to −32.2 dB at fs_cold (schematic psrr runs). The bus and track orders now keep pgate between nets that follow the supply, the quiet nets keep a spare track from them, and the small devices on pgate sit at the end of the sink array next to the pgate track. pgate now has 2 fF to ve and 6.7 fF to vss. Removing single capacitors from the extracted netlist at slow_cold shows that 1 fF from pgate or from sin to vref is still worth about 0.3 dB.
+- **fire next to pcas stalls the start-up.** With the fire bus beside the pcas bus (10 fF) the start-up error 1 ms after a 100 µs ramp was 11.6 % at fs_cold, and 0.5 % with that one capacitor removed. Wiring from fire to ground also weakens the lift that Cfire gives fire during the ramp. fire now leaves Mref on metal 4 for a track of its own, Cfire sits over Mref rather than over the pcas lines of the stack, and the fire bus runs only from Msense to the kicks. The error is now 0.95 % at fs_cold and 2.08 % at slow_cold (startup bench).
+- **The deep n-well at vdd couples the supply into vg1.** Extraction gives the junction between the p-well at vg1 and the deep n-well at vdd as 322 fF. That capacitor alone in the schematic took PSRR at tt from −60.2 to −42.8 dB and the fs_cold start-up error to 8.4 %. The tie is one line of the layout script (`dnwell_tie`). It is drawn at vdd, as the core netlist states. With ve instead, the extracted reference gives the figures below (psrr and startup benches), and LVS is unchanged, since no device terminal is on the deep n-well.
+
+| Deep n-well on | PSRR tt | PSRR slow_cold | PSRR fs_cold | start-up slow_cold | start-up fs_cold |
+|---|---|---|---|---|---|
+| vdd | −40.3 dB | −31.4 dB | −26.7 dB | 2.08 % | 0.95 % |
+| ve | −49.6 dB | −40.7 dB | −36.1 dB | 0.36 % | 1.28 % |
+
+- **A probe through nestar is not translated.** signoff maps `v(xdut.x1.n)` to the extracted name only where xdut is the drawn cell itself. `v(xdut.xref.xstartup.fire)` through nestar is left as written, and ngspice finds no vector. The ref bench therefore instantiates `nestar_ref` and its next stages itself. Every bench of `signoff/nestar.toml` probes fire the other way, and function, itest and headroom also probe devices by name, which extraction renumbers.
+- **Wire loads inside a drawn cell.** `nestar_mirror` holds two ideal capacitors (Cwire_pgate, Cwire_pcas). LVS refuses a schematic with ideal elements before it compares anything, so `signoff/ref.toml` stays open on LVS until they leave the cell.
+- **Well junctions are capacitance only.** Magic's extraction for this kit gives the n-well, p-well and deep n-well junctions as capacitors (vdd to vg1 322 fF, c to vss 54 fF, part of vref to vss 58 fF), never as diodes. LVS compares devices one for one after merging parallel ones: a kit diode in the schematic with none drawn fails, and a drawn diode that the schematic lacks fails too (both tried on a small cell). The kit's diodes cannot stand for these junctions in the drawn cell, since a drawn diode_pw2nd or diode_pd2nw is a diffusion junction of its own. The well diodes therefore have to sit outside the cell that LVS compares, for example in a schematic-only cell next to `nestar_ref` in `nestar.spice`, with the areas and perimeters that `make layout` writes to `build/layout/nestar_ref_wells.txt`. Their capacitance is then counted twice in extracted runs, once by Magic and once by the diode model.
