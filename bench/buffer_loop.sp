@@ -29,7 +29,7 @@ Catest atest 0 50p
 Vitest itest 0 0.5
 
 .control
-save vref v(vdd) i(vsupply) atest inn v(xref.xstartup.fire) ve
+save vref v(vdd) i(vsupply) atest inn v(xref.fire) ve
 set wr_singlescale
 set wr_vecnames
 compose sel1_up values 1T 1T 1k
@@ -49,7 +49,7 @@ foreach selection vref ve vg1
   let idd = -i(vsupply)
   meas tran idd_live avg idd from=2m to=3m
   meas tran vdd_live find v(vdd) at=3m
-  meas tran fire_live find v(xref.xstartup.fire) at=3m
+  meas tran fire_live find v(xref.fire) at=3m
   meas tran vref_live find v(vref) at=3m
   meas tran ve_live find v(ve) at=3m
   echo "idd_a $&idd_live" > {$selection}_alive.dat

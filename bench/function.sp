@@ -25,7 +25,7 @@ Vitest itest 0 0.5
 
 .control
 save vref v(vdd) i(vsupply) i(vitest) atest v(xdut.ve) v(xdut.vg1) v(xdut.bufin)
-+ v(xdut.xref.xstartup.fire) @m.xdut.xref.xmirror.xm10.msky130_fd_pr__nfet_01v8[id]
++ v(xdut.xref.fire) @m.xdut.xref.xmirror.xm10.msky130_fd_pr__nfet_01v8[id]
 tran 1u 6m 0 10u uic
 
 * NORMAL MODE
@@ -34,7 +34,7 @@ meas tran idd_normal avg idd from=2m to=2.9m
 meas tran vref_normal find v(vref) at=2.9m
 meas tran ve_live find v(xdut.ve) at=2.9m
 meas tran bufin_normal find v(xdut.bufin) at=2.9m
-meas tran fire_normal find v(xdut.xref.xstartup.fire) at=2.9m
+meas tran fire_normal find v(xdut.xref.fire) at=2.9m
 meas tran vdd_normal find v(vdd) at=2.9m
 echo "idd_a $&idd_normal" > alive.dat
 echo "vdd_v $&vdd_normal" >> alive.dat

@@ -21,7 +21,7 @@ Catest atest 0 50p
 Vitest itest 0 PWL(0 0 5m 0 5.1m {vdd - 0.4})
 
 .control
-save vref v(vdd) i(vsupply) i(vitest) itest v(xdut.xref.xstartup.fire) v(xdut.ve)
+save vref v(vdd) i(vsupply) i(vitest) itest v(xdut.xref.fire) v(xdut.ve)
 + @m.xdut.xref.xmirror.xm10.msky130_fd_pr__nfet_01v8[id]
 tran 1u 7m 0 10u uic
 
@@ -29,7 +29,7 @@ tran 1u 7m 0 10u uic
 let idd = -i(vsupply)
 meas tran idd_live avg idd from=2m to=2.95m
 meas tran vdd_live find v(vdd) at=2.95m
-meas tran fire_live find v(xdut.xref.xstartup.fire) at=2.95m
+meas tran fire_live find v(xdut.xref.fire) at=2.95m
 meas tran vref_live find v(vref) at=2.95m
 meas tran ve_live find v(xdut.ve) at=2.95m
 echo "idd_a $&idd_live" > alive.dat

@@ -24,13 +24,13 @@ Catest atest 0 50p
 Vitest itest 0 0.5
 
 .control
-save vref v(vdd) i(vsupply) v(xdut.xref.xstartup.fire) v(xdut.ve)
+save vref v(vdd) i(vsupply) v(xdut.xref.fire) v(xdut.ve)
 tran 2u 49.1m 0 20u uic
 
 let idd = -i(vsupply)
 meas tran idd_live avg idd from=4m to=5m
 meas tran vdd_live find v(vdd) at=5m
-meas tran fire_live find v(xdut.xref.xstartup.fire) at=5m
+meas tran fire_live find v(xdut.xref.fire) at=5m
 meas tran vref_live find v(vref) at=5m
 meas tran ve_live find v(xdut.ve) at=5m
 echo "idd_a $&idd_live" > alive.dat
@@ -49,7 +49,7 @@ while index < 12
   meas tran vdd_end find v(vdd) at=$&at_end
   meas tran vref_end find v(vref) at=$&at_end
   meas tran vref_early find v(vref) at=$&at_early
-  meas tran fire_end find v(xdut.xref.xstartup.fire) at=$&at_end
+  meas tran fire_end find v(xdut.xref.fire) at=$&at_end
   echo "$&vdd_end $&vref_end $&vref_early $&fire_end" >> line.dat
   unlet vdd_end vref_end vref_early fire_end
   let index = index + 1

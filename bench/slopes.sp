@@ -19,15 +19,15 @@ Catest atest 0 50p
 Vitest itest 0 0.5
 
 .control
-save vref v(vdd) i(vsupply) v(xdut.ve) v(xdut.vg1) v(xdut.xref.xcore.x) v(xdut.xref.xcore.c)
-+ v(xdut.xref.g4) v(xdut.xref.g6) v(xdut.xref.xstartup.fire)
+save vref v(vdd) i(vsupply) v(xdut.ve) v(xdut.vg1) v(xdut.xref.x) v(xdut.xref.c)
++ v(xdut.xref.g4) v(xdut.xref.g6) v(xdut.xref.fire)
 
 * LIVE CORE AT THE CORNER
 tran 2u 10m 0 20u uic
 let idd = -i(vsupply)
 meas tran idd_live avg idd from=9m to=10m
 meas tran vdd_live find v(vdd) at=10m
-meas tran fire_live find v(xdut.xref.xstartup.fire) at=10m
+meas tran fire_live find v(xdut.xref.fire) at=10m
 meas tran vref_live find v(vref) at=10m
 meas tran ve_live find v(xdut.ve) at=10m
 echo "idd_a $&idd_live" > alive.dat
@@ -49,12 +49,12 @@ foreach celsius 0 70
   set temp = $celsius
   tran 2u 10m 0 20u uic
   meas tran vg1_end find v(xdut.vg1) at=10m
-  meas tran x_end find v(xdut.xref.xcore.x) at=10m
-  meas tran c_end find v(xdut.xref.xcore.c) at=10m
+  meas tran x_end find v(xdut.xref.x) at=10m
+  meas tran c_end find v(xdut.xref.c) at=10m
   meas tran vref_end find v(vref) at=10m
   meas tran g4_end find v(xdut.xref.g4) at=10m
   meas tran g6_end find v(xdut.xref.g6) at=10m
-  meas tran fire_end find v(xdut.xref.xstartup.fire) at=10m
+  meas tran fire_end find v(xdut.xref.fire) at=10m
   echo "$celsius $&vg1_end $&x_end $&c_end $&vref_end $&g4_end $&g6_end $&fire_end" >> slopes.dat
   unlet vg1_end x_end c_end vref_end g4_end g6_end fire_end
 end

@@ -23,12 +23,12 @@ Catest atest 0 50p
 Vitest itest 0 0.5
 
 .control
-save vref v(vdd) i(vsupply) v(xdut.xref.xstartup.fire) v(xdut.ve)
+save vref v(vdd) i(vsupply) v(xdut.xref.fire) v(xdut.ve)
 tran 2u 40m 0 10u uic
 let idd = -i(vsupply)
 meas tran idd_live avg idd from=39m to=40m
 meas tran vdd_live find v(vdd) at=40m
-meas tran fire_live find v(xdut.xref.xstartup.fire) at=40m
+meas tran fire_live find v(xdut.xref.fire) at=40m
 meas tran vref_live find v(vref) at=40m
 meas tran ve_live find v(xdut.ve) at=40m
 echo "idd_a $&idd_live" > alive.dat

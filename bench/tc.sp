@@ -19,14 +19,14 @@ Catest atest 0 50p
 Vitest itest 0 0.5
 
 .control
-save vref v(vdd) i(vsupply) v(xdut.xref.xstartup.fire) v(xdut.ve)
+save vref v(vdd) i(vsupply) v(xdut.xref.fire) v(xdut.ve)
 
 * LIVE CORE AT THE CORNER
 tran 2u 10m 0 20u uic
 let idd = -i(vsupply)
 meas tran idd_live avg idd from=9m to=10m
 meas tran vdd_live find v(vdd) at=10m
-meas tran fire_live find v(xdut.xref.xstartup.fire) at=10m
+meas tran fire_live find v(xdut.xref.fire) at=10m
 meas tran vref_live find v(vref) at=10m
 meas tran ve_live find v(xdut.ve) at=10m
 echo "idd_a $&idd_live" > alive.dat
@@ -46,7 +46,7 @@ foreach celsius 0 5 10 15 20 25 30 35 40 45 50 55 60 65 70
   tran 2u 10m 0 20u uic
   meas tran vref_end find v(vref) at=10m
   meas tran vref_early find v(vref) at=9.5m
-  meas tran fire_end find v(xdut.xref.xstartup.fire) at=10m
+  meas tran fire_end find v(xdut.xref.fire) at=10m
   meas tran vdd_end find v(vdd) at=10m
   echo "$celsius $&vref_end $&vref_early $&fire_end $&vdd_end" >> tc.dat
   unlet vref_end vref_early fire_end vdd_end

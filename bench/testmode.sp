@@ -25,14 +25,14 @@ Catest atest 0 50p
 Vitest itest 0 0.5
 
 .control
-save vref v(vdd) i(vsupply) i(vitest) atest v(xdut.ve) v(xdut.vg1) v(xdut.xref.xstartup.fire)
+save vref v(vdd) i(vsupply) i(vitest) atest v(xdut.ve) v(xdut.vg1) v(xdut.xref.fire)
 tran 1u 11m 0 5u uic
 
 * NORMAL MODE BEFORE
 let idd = -i(vsupply)
 meas tran idd_live avg idd from=2m to=2.95m
 meas tran vdd_live find v(vdd) at=2.95m
-meas tran fire_live find v(xdut.xref.xstartup.fire) at=2.95m
+meas tran fire_live find v(xdut.xref.fire) at=2.95m
 meas tran vref_live find v(vref) at=2.95m
 meas tran ve_live find v(xdut.ve) at=2.95m
 echo "idd_a $&idd_live" > alive.dat

@@ -1,4 +1,4 @@
-.subckt nestar_core vdd vss ve vg1 vref g4 g6
+.subckt nestar_core vdd vss ve vg1 vref g4 g6 x c w1 w2
 
 * BJT
 * Smallest vertical PNP, biased at K1 = 16 unit currents
@@ -67,20 +67,26 @@ XM3_44 ve ve x vg1 sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40
 XM3_45 ve ve x vg1 sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * FIRST PMOS SELF-CASCODE PAIR
-* Well at c. M4 carries the unit current reused from M3, M5 carries K2 units.
-* Two 5/5 units each, so that the M4 window holds at the five corners
-XM4_1 g4 g4 x c sky130_fd_pr__pfet_01v8_lvt w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XM4_2 g4 g4 x c sky130_fd_pr__pfet_01v8_lvt w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XM5_1 x g4 c c sky130_fd_pr__pfet_01v8_lvt w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XM5_2 x g4 c c sky130_fd_pr__pfet_01v8_lvt w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* Well w1 is held by nestar_wellbias. M4 carries the unit current reused from M3,
+* M5 carries K2 units. Four 5/5 units each keep the gate line g4 above 90 mV at
+* sf, 0 C, where the well sits at its floor.
+XM4_1 g4 g4 x w1 sky130_fd_pr__pfet_01v8_lvt w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XM4_2 g4 g4 x w1 sky130_fd_pr__pfet_01v8_lvt w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XM4_3 g4 g4 x w1 sky130_fd_pr__pfet_01v8_lvt w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XM4_4 g4 g4 x w1 sky130_fd_pr__pfet_01v8_lvt w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XM5_1 x g4 c w1 sky130_fd_pr__pfet_01v8_lvt w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XM5_2 x g4 c w1 sky130_fd_pr__pfet_01v8_lvt w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XM5_3 x g4 c w1 sky130_fd_pr__pfet_01v8_lvt w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XM5_4 x g4 c w1 sky130_fd_pr__pfet_01v8_lvt w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * SECOND PMOS SELF-CASCODE PAIR
-* Well at vref. M7 carries K2 + 1 units, and S6/S7 = 2/3 trims the PTAT slope
-XM6_1 g6 g6 c vref sky130_fd_pr__pfet_01v8_lvt w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XM6_2 g6 g6 c vref sky130_fd_pr__pfet_01v8_lvt w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XM7_1 c g6 vref vref sky130_fd_pr__pfet_01v8_lvt w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XM7_2 c g6 vref vref sky130_fd_pr__pfet_01v8_lvt w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XM7_3 c g6 vref vref sky130_fd_pr__pfet_01v8_lvt w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* Well w2 is held by nestar_wellbias. M7 carries K2 + 1 units, and S6/S7 = 2/3
+* trims the PTAT slope
+XM6_1 g6 g6 c w2 sky130_fd_pr__pfet_01v8_lvt w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XM6_2 g6 g6 c w2 sky130_fd_pr__pfet_01v8_lvt w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XM7_1 c g6 vref w2 sky130_fd_pr__pfet_01v8_lvt w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XM7_2 c g6 vref w2 sky130_fd_pr__pfet_01v8_lvt w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XM7_3 c g6 vref w2 sky130_fd_pr__pfet_01v8_lvt w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * GATE LINE CAPACITORS
 * About 0.5 pF on g4 and g6. The lvt gates couple g4 to c and g6 to vref through

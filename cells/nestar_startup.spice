@@ -1,4 +1,4 @@
-.subckt nestar_startup vdd vss ve vg1 pgate pcas
+.subckt nestar_startup vdd vss ve vg1 pgate pcas fire
 
 * REFERENCE
 * lvt device at zero gate drive. Its leakage (about 2 pA at tt, 19 pA at fs_cold)
