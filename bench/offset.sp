@@ -24,14 +24,14 @@ Catest atest 0 50p
 Vitest itest 0 0.5
 
 .control
-save vref v(vdd) i(vsupply) atest v(xdut.ve) v(xdut.vg1) v(xdut.xref.xstartup.fire)
+save vref v(vdd) i(vsupply) atest v(xdut.ve) v(xdut.vg1) v(xdut.xref.fire)
 tran 1u 3.8m 0 5u uic
 
 * NORMAL MODE
 let idd = -i(vsupply)
 meas tran idd_live avg idd from=1.5m to=1.95m
 meas tran vdd_live find v(vdd) at=1.95m
-meas tran fire_live find v(xdut.xref.xstartup.fire) at=1.95m
+meas tran fire_live find v(xdut.xref.fire) at=1.95m
 meas tran vref_live find v(vref) at=1.95m
 meas tran ve_live find v(xdut.ve) at=1.95m
 echo "idd_a $&idd_live" > alive.dat

@@ -45,7 +45,7 @@ Vitest_open itest_open 0 0.5
 
 .control
 save v(vdd_low) v(vdd_open) i(vsupply_low) i(vsupply_open) vref_low vref_open atest_open
-+ v(xlow.xref.xstartup.fire) v(xopen.xref.xstartup.fire) v(xlow.ve) v(xopen.ve)
++ v(xlow.xref.fire) v(xopen.xref.fire) v(xlow.ve) v(xopen.ve)
 + test_en_open test_sel1_open test_sel0_open
 tran 1u 3m 0 5u uic
 
@@ -55,7 +55,7 @@ let idd_open = -i(vsupply_open)
 foreach copy low open
   meas tran idd_live avg idd_{$copy} from=2m to=2.95m
   meas tran vdd_live find v(vdd_{$copy}) at=2.95m
-  meas tran fire_live find v(x{$copy}.xref.xstartup.fire) at=2.95m
+  meas tran fire_live find v(x{$copy}.xref.fire) at=2.95m
   meas tran vref_live find v(vref_{$copy}) at=2.95m
   meas tran ve_live find v(x{$copy}.ve) at=2.95m
   echo "idd_a $&idd_live" > {$copy}_alive.dat

@@ -34,12 +34,12 @@ Catest atest 0 50p
 Vitest itest 0 0.5
 
 .control
-save vref v(vdd) i(vsupply) v(xdut.xstartup.fire) v(ve)
+save vref v(vdd) i(vsupply) v(xdut.fire) v(ve)
 tran 1u 4m 0 5u uic
 let idd = -i(vsupply)
 meas tran idd_live avg idd from=3m to=4m
 meas tran vdd_live find v(vdd) at=4m
-meas tran fire_live find v(xdut.xstartup.fire) at=4m
+meas tran fire_live find v(xdut.fire) at=4m
 meas tran vref_live find v(vref) at=4m
 meas tran ve_live find v(ve) at=4m
 echo "idd_a $&idd_live" > alive.dat
