@@ -55,7 +55,7 @@ echo "temp_c $temp" >> alive.dat
 * Each line: device, drain-source voltage at 3 ms, thermal voltages it needs. Upper
 * self-cascode devices (M3, M4, M6) need 3, every other saturated device 4. Lower
 * self-cascode devices (M2, M5, M7) may sit in triode and are not listed. The icopy
-* and ibias legs carry no current in normal mode; the itest bench covers the copy.
+* leg carries no current in normal mode; the itest bench covers the copy.
 meas tran vds_xm1_1 find @m.xdut.xref.xcore.xm1_1.msky130_fd_pr__nfet_01v8[vds] at=3m
 meas tran vds_xm3_1 find @m.xdut.xref.xcore.xm3_1.msky130_fd_pr__nfet_01v8[vds] at=3m
 meas tran vds_xm4_1 find @m.xdut.xref.xcore.xm4_1.msky130_fd_pr__pfet_01v8_lvt[vds] at=3m

@@ -14,9 +14,9 @@ Rsel0 test_sel0 0 1k
 * DEVICE UNDER TEST AND ITS NEXT STAGES
 * Connected as in cells/nestar.spice. nestar_ref is instantiated here rather than
 * through nestar, so that its inner nets can be probed by their schematic names.
-Xdut vdd 0 vref ve vg1 icopy ibias nestar_ref
-Xmux vdd 0 vref ve vg1 bufin icopy itest sel_vref sel_ve sel_vg1 copy_en nestar_mux
-Xbuffer vdd 0 bufin atest atest ibias buf_en nestar_buffer
+Xdut vdd 0 vref ve vg1 icopy nestar_ref
+Xmux vdd 0 vref ve vg1 bufin icopy itest sel_vref sel_ve sel_vg1 copy_en tap nestar_mux
+Xbuffer vdd 0 bufin atest atest buf_en tap nestar_buffer
 Xlogic vdd 0 test_en test_sel1 test_sel0 sel_vref sel_ve sel_vg1 copy_en buf_en nestar_logic
 
 * LOADS
@@ -26,7 +26,6 @@ Cwire_vg1 vg1 0 10f
 Cwire_vref vref 0 20f
 Cwire_bufin bufin 0 10f
 Cwire_icopy icopy 0 10f
-Cwire_ibias ibias 0 10f
 Cvref vref 0 1p
 XMgate 0 vref 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Ratest atest 0 100k

@@ -1,8 +1,7 @@
 .subckt nestar vdd vss vref test_en test_sel1 test_sel0 atest itest
 
 * BLOCKS
-* ibias of the reference is left unused: the buffer is biased from its own reference.
-xref vdd vss vref ve vg1 icopy ibias nestar_ref
+xref vdd vss vref ve vg1 icopy nestar_ref
 xmux vdd vss vref ve vg1 bufin icopy itest sel_vref sel_ve sel_vg1 copy_en tap nestar_mux
 * The follower loop is closed here, so that a stability bench can open it in its own copy of this cell.
 xbuffer vdd vss bufin atest atest buf_en tap nestar_buffer
@@ -20,7 +19,6 @@ Cwire_vg1 vg1 vss 10f
 Cwire_vref vref vss 20f
 Cwire_bufin bufin vss 10f
 Cwire_icopy icopy vss 10f
-Cwire_ibias ibias vss 10f
 Cwire_atest atest vss 20f
 Cwire_itest itest vss 20f
 .ends

@@ -1,4 +1,4 @@
-.subckt nestar_mirror vdd vss ve vg1 vref g4 g6 icopy ibias pgate pcas
+.subckt nestar_mirror vdd vss ve vg1 vref g4 g6 icopy pgate pcas
 
 * NMOS SINKS
 * One M1 unit each, so every sink carries the unit current. L = 8 keeps the
@@ -6,7 +6,6 @@
 XM10 g4 vg1 vss vss sky130_fd_pr__nfet_01v8 w=6 l=8 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XM11 g6 vg1 vss vss sky130_fd_pr__nfet_01v8 w=6 l=8 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XMnb pcas vg1 vss vss sky130_fd_pr__nfet_01v8 w=6 l=8 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XMnbias ibias vg1 vss vss sky130_fd_pr__nfet_01v8 w=6 l=8 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * LOOP FEEDBACK
 * Four units into the PMOS mirror input. An error of the input pair moves every

@@ -92,7 +92,7 @@ The PMOS outputs are low-voltage cascodes. Their gate `pcas` comes from a one-un
 
 The start-up is static. An lvt device at zero gate drive (2 pA at tt, 19 pA at fs_cold, where the unit current is 160 pA) charges `fire`, helped by a 53 fF MIM from vdd during the ramp. One sink unit on `vg1` discharges it once the core runs. While `fire` is high it pulls `pcas` to vss and `pgate` into `ve`. Returning the kick current into `ve` rather than vss raises VE together with the mirror, so M2 conducts and the PTAT chain comes up from below. The chain can only move down at the rate of the M3 current deficit (at most I into about 2.5 pF), so an overshoot takes milliseconds to recover. For this reason, the lvt gate lines also carry 0.5 pF to vss. Without it, g6 follows vref through the well capacitance, M7 stays off and vref rises to the rail.
 
-`icopy` is one mirror unit with its cascode. `ibias` is the drain of one NMOS sink unit, and its gate line never moves.
+`icopy` is one mirror unit with its cascode. The test buffer is biased from its own reference, so the reference has no bias output.
 
 ## Results
 
