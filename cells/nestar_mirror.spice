@@ -99,10 +99,4 @@ XMcref_7 vref pcas sref vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd
 XMpcopy scopy pgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMccopy icopy pcas scopy vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* WIRE LOADS
-* pgate runs over the n-well of the PMOS array, so its wire load goes to vdd.
-* A load to vss there lets pgate lag the supply and costs over 10 dB of PSRR.
-Cwire_pgate pgate vdd 20f
-Cwire_pcas pcas vss 20f
-
 .ends nestar_mirror
