@@ -8,8 +8,22 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - **VREF overcharges during start-up.** `g4` and `g6` follow `c` and `vref` through the lvt well capacitance, so M5 and M7 stay off and VREF rises toward the rail. The chain can only come down at the M3 current deficit, which takes milliseconds. The start-up kick now returns its current into `ve`, and `g4` and `g6` carry 0.5 pF MIM each.
 - **A kick into `vg1` chokes M2.** Lifting `vg1` above VE/2 turned M2 off and sent VREF up, and the sense device saw the kick itself. The kick goes into `ve`.
 - **Capacitance from `pgate` to vss costs PSRR.** `pgate` lagged the supply and its ripple reached `vref` through the 7:2 ratio of the VREF source (−45.5 dB at tt, −31 dB at fs_cold). Its wire load is drawn to vdd and the M8 cascode was made smaller.
-- **The current-reuse node multiplies mismatch.** I3 = I2 + I4 − I5 turns an error ε of the VREF source into 7ε of I3, and σ(VREF) was 7.1 mV at first. 20 µm² PMOS units and a two-unit mirror input brought it to 1.12 % of VREF over 50 samples, which still misses the limit (see `signoff/pending`).
-- **The start-up reference follows the wrong corner.** It is the leakage of an lvt device at zero gate drive, which follows the PMOS corner while the core current follows the NMOS one. At sf_hot it is 1/3000 of the unit current, so after a slow ramp the start-up releases before the core has started (84.9 % error 1 ms after a 10 ms ramp, startup_cases bench, sf_hot). Not fixed yet.
+- **The current-reuse node multiplies mismatch.** I3 = I2 + I4 − I5 turns an error ε of the VREF source into 7ε of I3, and σ(VREF) was 7.1 mV at first. 20 µm² PMOS units and a two-unit mirror input brought it to 1.12 % of VREF over 50 samples, which still missed the limit.
+- **Where the mismatch came from.** A sensitivity run of nestar_ref at tt, 27 °C (a 2 mV gate source in series with each matched group, one group at a time) gave 6.5 mV of VREF per mV on the PMOS mirror input, 6.8 on M8, 4.8 on the VREF source and 5.1 on M1, against 0.2 to 0.8 on the pair devices. Weighted by the kit's threshold spread of a single unit (0.52 mV for a 6/8 nfet, 1.26 mV for a 4/5 pfet, 60 fixed-seed samples), the mirror input alone gave 5.8 mV of the 7.1 mV. The PMOS units are now 4/10 µm and the mirror input and M8 four units each, and a 30-sample development Monte Carlo of nestar_ref at tt, 27 °C gave 0.61 % instead of 1.12 %. The heavier pgate line slowed the start-up at the cold corners (16 % at fs_cold, 82 % at slow_cold 1.1 ms after the ramp, startup bench), which the start-up had to absorb.
+- **The start-up reference follows the wrong corner.** It is the leakage of an lvt device at zero gate drive, which follows the PMOS corner while the core current follows the NMOS one. At sf_hot it is 1/3000 of the unit current, so after a slow ramp the start-up releases before the core has started (84.9 % error 1 ms after a 10 ms ramp, startup_cases bench, sf_hot). See the section "Start-up".
+
+
+## Temperature coefficient over the corners
+
+The coefficient at 1.8 V was 25 ppm/°C at tt and 98 to 109 at slow_cold, fast_hot and sf_hot, and at fs the chain left its live state above 50 °C (tc bench). The figures below are from development decks of nestar_ref alone at 1.8 V over 0 to 70 °C unless a bench is named.
+
+- **The upper lvt devices leave their window at the cross corners.** At 1 nA the VSG of a 5/5 lvt device falls from 0.44 V (sf, 0 °C) to 0.01 V (fs, 70 °C), 0.42 V in all, of which 0.28 V is process and 0.15 V temperature, and the NMOS-set unit current adds 0.09 V in the same direction. The window of M4 (VSG from 3 φt up to x − 0.1 V) is 0.28 to 0.38 V wide. At fs, 40 °C, VSG4 was 28 mV, so M4 was no longer saturated. At sf, 0 °C, g4 was 53 mV, so the sink under it was not. At fast_hot VSG4 was 96 mV, and the pairs gave 77 % and 74 % of their ideal change (slopes bench).
+- **The lvt pairs are not ideal even when saturated.** A pair in isolation (upper device at 1 nA, lower at 6 nA, ideal current sources) gave a drain-source voltage 10 to 20 % above φt·ln(R), which grew by 5 to 9 mV per decade of current from 0.1 to 10 nA, at every size from W/L = 2 to 200 and L from 1 to 10 µm. At a fixed current its change over 0 to 70 °C was 55 to 75 % of the ideal. The specific current of the lvt pfet is 11 to 31 nA per square (device bench), so M5 runs at an inversion coefficient of 0.4 at sf_hot, but lower densities did not remove the effect. A DIBL test (drain of the upper device held 0.2 and 0.5 V below its gate) moved the result by only 1.7 mV per 0.2 V. In the core the pairs reach their slope partly through the rise of the unit current with temperature, which is 3.6 times over the range at ss and 2.5 times at sf, so their share of the slope follows the process.
+- **First attempt: a well servo on the absolute level of the gate line.** The n-well of each pair was raised by a servo comparing g4 (or g6) with a vg1-referenced sink, with pairs of S = 10 (5/1 µm). Results: tt 41, ss 45, ff 77, sf 82 ppm/°C, and fs left the live state at 70 °C. In a high state g4 rises with x, so the servo raised the well, which weakened M5 and M7 further: a positive path into the high state.
+- **Second attempt: most of the PTAT voltage in the NMOS pair.** With K2·S3/S2 + 1 = 1801 and PMOS ratios of 2.5 (tied wells, K1 = 32), the spread of the slopes between ss and sf halved (3.6 mV against 7.8 mV), but the smaller S2 lowered VE and the unit current, VG1 fell 59 mV over the range, and VREF fell 8 mV at tt (217 ppm/°C). Centring it again needs four times the M3 area or more current, and the window at fast_hot still failed. Not kept.
+- **Third attempt: the servo of the first attempt, switched off while the start-up fires.** tt 24, sf 69, ss 92 ppm/°C, and fast_hot and fs fell into the high state at 70 °C through the same positive path. Not kept.
+- **The servo that was kept senses VSG itself.** nestar_wellbias splits a two-unit tail between an NMOS whose gate is the pair's source and a 32 times wider one whose gate is the gate line, so that the split depends only on VSG of the upper device, and raises the well until that VSG is about 6 φt. A high x no longer moves it. With the first pair doubled so that g4 stays above 90 mV at sf, 0 °C, the tc bench gave 28.2 (tt), 77.2 (slow_cold), 17.2 (fast_hot) and 48.2 ppm/°C (sf_hot) on the schematic, and fs_cold still failed above 50 °C, where the start-up fired.
+- **A well that moves with temperature adds slope.** At fs the servo raised the well from 0.31 to 0.57 V above x between 0 and 30 °C, and VREF rose 5.8 mV. With the wells held by ideal sources 0.5 V above the pairs' sources, fs stayed within 0.6 mV from 0 to 40 °C. Each pair's drain-source voltage grows by about 4 mV per volt of well bias. A target that follows the VGS of M3 (which falls with temperature as the lvt VSG does) held the well nearly constant at tt, but pushed the well to its rail at sf, 0 °C, and was not kept.
 
 ## Benches
 
@@ -18,7 +32,7 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - **DC sweeps leave the live state.** A DC sweep of temperature or supply after a live transient landed on other solutions: VREF at 0.40 V instead of 0.61 V at slow_cold, and VREF at 1.76 to 1.79 V with the start-up released in 6 of the 40 mismatch samples whose logs were read. The tc and line benches now step temperature or supply under transients and check that every point has settled.
 - **The transient starts from the DC value of the supply.** With a DC value on the supply source ngspice took the initial operating point at full supply, so the 100 µs ramp began with a collapse from 1.8 V. Every transient now starts with `uic`, from all nodes at 0 V.
 - **Switching edges look like a collapse of the core.** The `itest` current dipped to −20 nA for well under 1 µs at each selection change, from displacement current. The testmode bench now watches the least 10 µs mean of the copy current.
-- **A fixed liveness threshold fails a live core at fs_cold.** 20 % of the tt supply current (4.9 nA) is above the whole fs_cold current (4.26 nA). The threshold is now 20 % of the typical current of the corner being run.
+- **A fixed liveness threshold fails a live core at fs_cold.** 20 % of the tt supply current (4.9 nA) is above the whole fs_cold current (4.26 nA). A threshold taken from a table of corners then failed any corner outside the table, crossings included. A live core is now told by a supply-current floor of 1 nA (a live core draws tens of unit currents, and the unit current stays above 0.1 nA over the range), the start-up released, and VE and VREF in their windows.
 
 ## Test buffer
 
