@@ -3,7 +3,7 @@
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out signoff/nestar.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml))
 
-.PHONY: typical test unit layout layout_plot signoff pending device slopes plots clean
+.PHONY: typical test unit layout layout_plot signoff pending device slopes crossings plots clean
 
 # MAIN JOB
 typical:
@@ -47,6 +47,17 @@ slopes:
 		tclsh bench/figures.tcl slopes build/signoff/nestar.sim.slopes/spec/slopes/$${corner}_vdd_1.8 \
 			> build/slopes/$$corner.txt 2>&1 || status=1; \
 	done; cd build/slopes && paste tt.txt slow_cold.txt fast_hot.txt fs_cold.txt sf_hot.txt; exit $$status
+
+# Shortest bench of each block at the crossings of signoff/crossings/crossings.toml,
+# every result recorded in build/crossings and summarised in doc/crossings.md
+CROSSINGS := ss_hot ff_cold sf_cold fs_hot ss_cold_low_c ff_hot_high_c
+CROSSING_BENCHES := startup function testmode buffer_loop open_pins
+crossings:
+	@mkdir -p build/crossings; for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
+		$(SIGNOFF) sim signoff/crossings/crossings.toml $$bench --corner $$corner \
+			> build/crossings/$$bench.$$corner.txt 2>&1; \
+		grep -h "^row" build/crossings/$$bench.$$corner.txt || echo "$$bench at $$corner: no rows printed"; \
+	done; done
 
 # README plots from the last signoff run; needs gnuplot
 plots:
