@@ -23,9 +23,16 @@ Ratest atest 0 100k
 Catest atest 0 50p
 Vitest itest 0 0.5
 
+* UNIT CURRENT
+* One M1 unit, held at the core's vg1 by an ideal copy, carries the unit current
+* without loading the core and without a probe inside the reference.
+Bunit unit_gate 0 V=v(xdut.vg1)
+Vunit unit_gate unit_drain 0
+XMunit unit_drain unit_drain 0 0 sky130_fd_pr__nfet_01v8 w=6 l=8 ad=1.74 as=1.74 pd=12.58 ps=12.58
+
 .control
 save vref v(vdd) i(vsupply) i(vitest) atest v(xdut.ve) v(xdut.vg1) v(xdut.bufin)
-+ v(xdut.xref.fire) @m.xdut.xref.xmirror.xm10.msky130_fd_pr__nfet_01v8[id]
++ v(xdut.xref.fire) i(vunit)
 tran 1u 6m 0 10u uic
 
 * NORMAL MODE
@@ -49,7 +56,7 @@ meas tran pin_ve find v(atest) at=4.95m
 meas tran node_ve find v(xdut.ve) at=4.95m
 meas tran pin_vg1 find v(atest) at=5.95m
 meas tran node_vg1 find v(xdut.vg1) at=5.95m
-let unit = abs(@m.xdut.xref.xmirror.xm10.msky130_fd_pr__nfet_01v8[id])
+let unit = i(vunit)
 meas tran itest_end find i(vitest) at=5.95m
 meas tran unit_end find unit at=5.95m
 echo "vref_v $&vref_normal" > function.dat

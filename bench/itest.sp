@@ -20,9 +20,16 @@ Ratest atest 0 100k
 Catest atest 0 50p
 Vitest itest 0 PWL(0 0 5m 0 5.1m {vdd - 0.4})
 
+* UNIT CURRENT
+* One M1 unit, held at the core's vg1 by an ideal copy, carries the unit current
+* without loading the core and without a probe inside the reference.
+Bunit unit_gate 0 V=v(xdut.vg1)
+Vunit unit_gate unit_drain 0
+XMunit unit_drain unit_drain 0 0 sky130_fd_pr__nfet_01v8 w=6 l=8 ad=1.74 as=1.74 pd=12.58 ps=12.58
+
 .control
 save vref v(vdd) i(vsupply) i(vitest) itest v(xdut.xref.fire) v(xdut.ve)
-+ @m.xdut.xref.xmirror.xm10.msky130_fd_pr__nfet_01v8[id]
++ i(vunit)
 tran 1u 7m 0 10u uic
 
 * NORMAL MODE
@@ -39,7 +46,7 @@ echo "vref_v $&vref_live" >> alive.dat
 echo "ve_v $&ve_live" >> alive.dat
 
 * COPY AT BOTH ENDS
-let unit = abs(@m.xdut.xref.xmirror.xm10.msky130_fd_pr__nfet_01v8[id])
+let unit = i(vunit)
 let itest_a = i(vitest)
 meas tran unit_low find unit at=4.9m
 meas tran itest_low find itest_a at=4.9m

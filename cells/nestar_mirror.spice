@@ -1,4 +1,4 @@
-.subckt nestar_mirror vdd vss ve vg1 vref g4 g6 icopy pgate pcas
+.subckt nestar_mirror vdd vss ve vg1 vref g4 g6 icopy pgate pcas d8 sin sve sref
 
 * NMOS SINKS
 * One M1 unit each, so every sink carries the unit current. L = 8 keeps the
