@@ -28,7 +28,12 @@ namespace eval figures {
         idd_na 99999 error_pct 100 tc_within_80ppm 0 pin_error_mv 9999 \
         vref_shift_mv 9999 phase_margin_deg 0 copy_error_pct 100 \
         bufin_offset_mv 9999 branch_min_ratio 0 margin_mv -9999 \
-        open_idd_ratio 99999 open_pin_mv 9999 open_atest_mv 9999]
+        open_idd_ratio 99999 open_pin_mv 9999 open_atest_mv 9999 restore_units -9999]
+    # The restoring current is judged outside this window around the live VREF.
+    variable restore_window 0.05
+    # A kick that delivers less than this charge does not test the recovery.
+    variable kick_charge_low 2.7e-12
+    variable kick_charge_high 3.6e-12
 }
 
 # READERS
@@ -225,6 +230,28 @@ proc figures::least_window_mean {times values from to width} {
             - [interpolate $times $integral [expr {$end - $width}]]) / $width}]
         if {$least eq "" || $mean < $least} { set least $mean }
     }
+    return $least
+}
+
+# Least restoring current, in units, of a VREF held at each level. The current is
+# the one the reference pushes out of vref. Below the live value it must be
+# positive (pushing VREF up) and above it negative (pulling VREF down), so each is
+# counted with the sign that points toward the live value.
+proc figures::least_restoring {levels currents live unit} {
+    variable restore_window
+    if {$unit <= 0} { error "unit current $unit is not positive" }
+    if {[llength $levels] != [llength $currents]} { error "levels and currents differ in length" }
+    set least {}
+    set below 0
+    set above 0
+    foreach level $levels current $currents {
+        set offset [expr {$level - $live}]
+        if {abs($offset) < $restore_window - 1e-9} continue
+        if {$offset < 0} { incr below; set sign 1.0 } else { incr above; set sign -1.0 }
+        set restoring [expr {$sign * $current / $unit}]
+        if {$least eq "" || $restoring < $least} { set least $restoring }
+    }
+    if {$below == 0 || $above == 0} { error "held levels do not reach both sides of the live value" }
     return $least
 }
 
@@ -494,6 +521,47 @@ proc figures::bench_itest {folder} {
         emit itest_${end}_v [pair $pairs pin_${end}_v $path]
         emit copy_error_pct [expr {abs([pair $pairs itest_${end}_a $path] / $unit - 1.0) * 100.0}]
     }
+}
+
+# VREF held by a source over the whole supply range. alive.dat also holds the unit
+# current (unit_a), read from the ibias sink held at 0.5 V.
+proc figures::bench_restore {folder} {
+    set names {restore_units}
+    set reason [alive_file $folder]
+    if {$reason ne ""} { emit_failing $names $reason; return }
+    set path [file join $folder alive.dat]
+    set alive [read_pairs $path]
+    set live [pair $alive vref_v $path]
+    set vdd [pair $alive vdd_v $path]
+    set unit [pair $alive unit_a $path]
+    set path [file join $folder restore.dat]
+    set table [read_table $path]
+    set levels [column $table level $path]
+    if {[minimum $levels] > 0.01 || [maximum $levels] < $vdd - 0.01} {
+        error "$path: held levels do not cover 0 V to the supply"
+    }
+    emit restore_units [least_restoring $levels [column $table current $path] $live $unit]
+}
+
+# Charge kick into VREF. kick.dat holds the delivered charge and VREF before the
+# kick and 1 ms after it.
+proc figures::bench_kick {folder} {
+    variable kick_charge_low
+    variable kick_charge_high
+    set names {error_pct}
+    set reason [alive_file $folder]
+    if {$reason ne ""} { emit_failing $names $reason; return }
+    set path [file join $folder kick.dat]
+    set pairs [read_pairs $path]
+    set charge [pair $pairs charge_c $path]
+    if {$charge < $kick_charge_low || $charge > $kick_charge_high} {
+        error [format "%s: kick charge %.3g pC is outside %.3g to %.3g pC" $path [expr {1e12 * $charge}] \
+            [expr {1e12 * $kick_charge_low}] [expr {1e12 * $kick_charge_high}]]
+    }
+    set before [pair $pairs vref_before_v $path]
+    if {$before <= 0} { error "$path: VREF before the kick $before is not positive" }
+    emit charge_pc [expr {1e12 * $charge}]
+    emit error_pct [expr {100.0 * abs([pair $pairs vref_check_v $path] - $before) / $before}]
 }
 
 # Saturation margin: |VDS| less the thermal voltages each device needs, at the run's

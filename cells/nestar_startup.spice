@@ -1,21 +1,83 @@
-.subckt nestar_startup vdd vss ve vg1 pgate pcas fire
+.subckt nestar_startup vdd vss ve vg1 pgate pcas fire x vref g4 g6
 
-* REFERENCE
-* lvt device at zero gate drive. Its leakage (about 2 pA at tt, 19 pA at fs_cold)
-* stays under a fifth of the unit current at fs_cold. The capacitor lifts fire
-* with the supply ramp, which the leakage alone would take milliseconds to do.
-XMref fire vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XCfire vdd fire sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+* DEAD-CORE REFERENCE
+* NMOS leakage at zero gate drive, mirrored onto fire. It follows the NMOS corner
+* and temperature of the sense device, at 1e-4 to 2e-3 of the unit current, so it
+* outweighs the sense leakage of a dead core and never fires a live one.
+XMleak leak vss vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMleakin leak leak vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMleakout fire leak vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* At 0 C the leakage is tens of fA, so the capacitor lifts fire with a supply edge.
+XCfire vdd fire sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 
 * SENSE
-* One sink unit, a copy of the core current, pulls fire down once vg1 is up
 XMsense fire vg1 vss vss sky130_fd_pr__nfet_01v8 w=6 l=8 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * KICK
-* The pgate pull-down returns its current into ve rather than vss. It charges ve
-* while it turns the mirror on, so vg1 rises under M2 and the PTAT chain comes up
-* from below. A kick into vss leaves the mirror ahead of vg1 and overcharges vref.
+* The pgate pull-down returns its current into ve, so ve rises with the mirror
+* and the PTAT chain comes up from below.
 XMkick pgate fire ve vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMkickc pcas fire vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* MIRROR LAG DETECTOR
+* 1.5 mirror units against one sink unit. lag falls only while the sink current
+* runs 1.5 times ahead of the mirror, as after a supply dip that leaves pgate high.
+* Short copies keep the load on pgate to 3 % of the mirror's gate area.
+XMlagcopy_1 lag pgate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMlagcopy_2 laghalf pgate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMlagcopy_3 lag pgate laghalf vdd sky130_fd_pr__pfet_01v8 w=2 l=2.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMlagsense lag vg1 vss vss sky130_fd_pr__nfet_01v8 w=6 l=8 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMlagp boost lag vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMlagn boost vg1 vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+
+* MIRROR BOOST
+* Limited to a multiple of the sink current, so it cannot outrun the core
+XMboost pgate boost boostlim vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMboostlim boostlim vg1 vss vss sky130_fd_pr__nfet_01v8 w=60 l=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
+
+* X REPLICA
+* Four M3 units in the vg1 p-well, biased from a vg1 sink. xrep sits within 11 mV
+* of the live x at every process over 0 to 70 C (x - xrep from -5 to +10.5 mV).
+XMrep ve ve xrep vg1 sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMrepbias xrep vg1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* CHAIN LOW DETECTOR
+* x side twice as wide, so low switches about 25 mV below xrep
+XMlowx lowdiode x lowtail vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMlowr low xrep lowtail vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMlowtail lowtail vg1 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMlowload_1 lowdiode lowdiode vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMlowload_2 low lowdiode vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMliftp lift low vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMliftn lift vg1 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+
+* CHAIN LIFT
+* A switched mirror sources a few sink units into x, which charges the PTAT chain
+* from vdd rather than from ve through M3
+XMliftin liftgate liftgate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMliftout x liftgate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMliftsw liftgate lift liftlim vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMliftlim liftlim vg1 vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+
+* CHAIN HIGH DETECTOR
+* xrep side twice as wide, so high switches about 25 mV above xrep
+XMhighr highdiode xrep hightail vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMhighx high x hightail vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMhightail hightail vg1 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMhighload_1 highdiode highdiode vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMhighload_2 high highdiode vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMpullp pull high vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMpulln pull vg1 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+
+* CHAIN PULL-DOWN
+* vref alone cannot bring the chain down, because g4 and g6 follow c and vref
+* through the lvt wells and hold M5 and M7 off. g4 and g6 are pulled too. Every
+* path is limited by a vg1 sink, so a collapsed core is never held down.
+XMpullref vref pull pullreflim vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMpullreflim pullreflim vg1 vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMpullg6 g6 pull pullg6lim vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMpullg6lim pullg6lim vg1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMpullg4 g4 pull pullg4lim vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMpullg4lim pullg4lim vg1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 .ends nestar_startup

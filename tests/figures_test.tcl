@@ -76,6 +76,20 @@ check window_wide {[near [figures::least_window_mean $times $values 0 3e-4 40e-6
 check window_outside_dip {[near [figures::least_window_mean $times $values 1.5e-4 3e-4 10e-6] 1.0 1e-9]}
 check window_too_wide {[raises {figures::least_window_mean $times $values 0 5e-6 10e-6} "*does not fit*"]}
 
+# RESTORING CURRENT
+set levels {0 0.5 0.55 0.58 0.65 1.0 1.8}
+set currents {5e-9 3e-9 1.5e-9 -4e-9 -8e-10 -2e-9 -9e-9}
+check restore_known {[near [figures::least_restoring $levels $currents 0.6 1e-9] 0.8 1e-9]}
+# Halving the unit doubles the figure.
+check restore_unit {[near [figures::least_restoring $levels $currents 0.6 0.5e-9] 1.6 1e-9]}
+# The worst point may lie on either side of the live value.
+check restore_worst_below {[near [figures::least_restoring $levels {5e-9 3e-9 4e-10 -4e-9 -8e-10 -2e-9 -9e-9} 0.6 1e-9] 0.4 1e-9]}
+check restore_worst_above {[near [figures::least_restoring $levels {5e-9 3e-9 1.5e-9 -4e-9 -8e-10 -3e-10 -9e-9} 0.6 1e-9] 0.3 1e-9]}
+# A current that pushes VREF away from the live value counts as negative.
+check restore_pushes_away {[near [figures::least_restoring $levels {5e-9 3e-9 1.5e-9 -4e-9 8e-10 -2e-9 -9e-9} 0.6 1e-9] -0.8 1e-9]}
+check restore_one_side {[raises {figures::least_restoring {0 0.3 0.55} {5e-9 3e-9 1e-9} 0.6 1e-9} "*both sides*"]}
+check restore_no_unit {[raises {figures::least_restoring $levels $currents 0.6 0} "*not positive*"]}
+
 # LIVENESS
 check alive_ok {[figures::dead_reason 2.4e-8 1.8 0.01 0.45 0.62] eq ""}
 check alive_least_current {[figures::dead_reason 4.0e-9 1.4 0.01 0.56 0.64] eq ""}

@@ -1,0 +1,54 @@
+NESTAR charge kick: about 3 pC into VREF, VREF error 1 ms later
+.include cells/nestar.spice
+
+Vsupply supply 0 PWL(0 0 100u {vdd})
+Rsupply supply vdd 10
+
+* NORMAL MODE, TEST PINS PULLED LOW BY THE TESTER
+Ren test_en 0 1k
+Rsel1 test_sel1 0 1k
+Rsel0 test_sel0 0 1k
+
+Xdut vdd 0 vref test_en test_sel1 test_sel0 atest itest nestar
+
+* LOADS
+Cvref vref 0 1p
+XMgate 0 vref 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Ratest atest 0 100k
+Catest atest 0 50p
+Vitest itest 0 0.5
+
+* KICK
+* A 3.3 V, 1 us pulse through 470 kOhm and a kit NMOS pass device at 3 ms. The pass
+* device is off outside the kick, so the source loads vref with its leakage only.
+Vkick kick 0 PWL(0 0 3m 0 3.00001m 3.3 3.00101m 3.3 3.00102m 0)
+Rkick kick kickd 470k
+Vkgate kgate 0 PWL(0 0 2.999m 0 2.99901m 3.3 3.00111m 3.3 3.00112m 0)
+XMkick kickd kgate vref 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+.control
+save vref v(vdd) i(vsupply) i(vkick) v(xdut.xref.fire) v(xdut.ve)
+tran 1u 5m 0 5u uic
+
+* LIVE CORE BEFORE THE KICK
+let idd = -i(vsupply)
+meas tran idd_live avg idd from=2.5m to=2.95m
+meas tran vdd_live find v(vdd) at=2.95m
+meas tran fire_live find v(xdut.xref.fire) at=2.95m
+meas tran vref_live find v(vref) at=2.95m
+meas tran ve_live find v(xdut.ve) at=2.95m
+echo "idd_a $&idd_live" > alive.dat
+echo "vdd_v $&vdd_live" >> alive.dat
+echo "fire_v $&fire_live" >> alive.dat
+echo "vref_v $&vref_live" >> alive.dat
+echo "ve_v $&ve_live" >> alive.dat
+
+* KICK AND CHECK
+let ikick = -i(vkick)
+meas tran charge integ ikick from=2.99m to=3.1m
+meas tran vref_check find v(vref) at=4.0012m
+echo "charge_c $&charge" > kick.dat
+echo "vref_before_v $&vref_live" >> kick.dat
+echo "vref_check_v $&vref_check" >> kick.dat
+.endc
+.end
