@@ -524,7 +524,7 @@ proc figures::bench_itest {folder} {
 }
 
 # VREF held by a source over the whole supply range. alive.dat also holds the unit
-# current (unit_a), read from the ibias sink held at 0.5 V.
+# current (unit_a), read from icopy held at 0.5 V.
 proc figures::bench_restore {folder} {
     set names {restore_units}
     set reason [alive_file $folder]

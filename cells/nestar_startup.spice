@@ -39,11 +39,15 @@ XMboostlim boostlim vg1 vss vss sky130_fd_pr__nfet_01v8 w=60 l=1 ad=17.4 as=17.4
 * Four M3 units in the vg1 p-well, biased from a vg1 sink. xrep sits within 11 mV
 * of the live x at every process over 0 to 70 C (x - xrep from -5 to +10.5 mV).
 XMrep ve ve xrep vg1 sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMrepbias xrep vg1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* W = 0.5 um, because a 0.42/20 um device stops ngspice at the first time point
+* at slow_cold (timestep too small, reported at the PNP).
+XMrepbias xrep vg1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * CHAIN LOW DETECTOR
-* x side twice as wide, so low switches about 25 mV below xrep
-XMlowx lowdiode x lowtail vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* x side four times as wide, so low switches about 50 mV below xrep. At 25 mV the
+* lift kept charging the chain after release at the cold corners, and VREF was
+* 1.6 % high 1 ms after the ramp.
+XMlowx lowdiode x lowtail vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMlowr low xrep lowtail vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMlowtail lowtail vg1 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMlowload_1 lowdiode lowdiode vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
