@@ -1,4 +1,4 @@
-.subckt nestar_startup vdd vss ve vg1 pgate pcas fire x vref g4 g6
+.subckt nestar_startup vdd vss ve vg1 pgate pcas fire x vref g4 g6 w1 w2
 
 * DEAD-CORE REFERENCE
 * NMOS leakage at zero gate drive, mirrored onto fire. It follows the NMOS corner
@@ -64,24 +64,34 @@ XMliftsw liftgate lift liftlim vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.
 XMliftlim liftlim vg1 vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * CHAIN HIGH DETECTOR
-* xrep side twice as wide, so high switches about 25 mV above xrep
-XMhighr highdiode xrep hightail vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* xrep side four times as wide, so high switches about 50 mV above xrep. At 25 mV
+* the overshoot of x after a cold start fired it, and the chain was still
+* recovering from the pull 3 ms after the ramp.
+XMhighr highdiode xrep hightail vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMhighx high x hightail vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMhightail hightail vg1 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMhighload_1 highdiode highdiode vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMhighload_2 high highdiode vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMpullp pull high vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMpulln pull vg1 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* Strong release, so that the pull stops soon after x passes the threshold
+XMpulln pull vg1 vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * CHAIN PULL-DOWN
-* vref alone cannot bring the chain down, because g4 and g6 follow c and vref
-* through the lvt wells and hold M5 and M7 off. g4 and g6 are pulled too. Every
-* path is limited by a vg1 sink, so a collapsed core is never held down.
+* A high chain is held up by g4, g6 and the wells, which a charge on vref lifts
+* with it: the gate lines keep M5 and M7 off, and the wells raise their thresholds
+* while the well servo cannot pull them down past a high gate line. These carry
+* the strong pulls. vref gets only a few units, since a strong pull emptied vref
+* while g6 was still high, and VREF came back up behind it. Every path is limited
+* by a vg1 sink, so a collapsed core is never held down.
 XMpullref vref pull pullreflim vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMpullreflim pullreflim vg1 vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMpullreflim pullreflim vg1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMpullg6 g6 pull pullg6lim vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMpullg6lim pullg6lim vg1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMpullg6lim pullg6lim vg1 vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XMpullg4 g4 pull pullg4lim vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMpullg4lim pullg4lim vg1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMpullg4lim pullg4lim vg1 vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMpullw1 w1 pull pullw1lim vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMpullw1lim pullw1lim vg1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMpullw2 w2 pull pullw2lim vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMpullw2lim pullw2lim vg1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 .ends nestar_startup
