@@ -105,5 +105,6 @@ Figures here are from `signoff sim` runs of the benches named (schematic), unles
 | first cut, strong pull on vref | 5.1 % | 60.5 % | 17.0 % |
 | both wells pulled as well, servo pull-ups opened while pulling (development kick deck) | 10.5 % | 11.9 % | live state lost before the kick |
 | gate lines and wells pulled hard, vref weakly, faster release of the pull | 0.10 % | 4.5 % | 19.1 % |
+| the same, with the high detector's tail doubled to half a unit so that the pull stops sooner | 0.03 % | 0.05 % | 15.7 % |
 
-The first two rows had the kick at 3 ms, where fs_cold was still settling from its start-up (VREF 0.629 V against 0.567 V), so the kick now comes at 10 ms. The last version is kept. At the cold corners the pull ends with g4, g6 and the wells below their live values, and the chain climbs back at the settling rate of the core.
+The first two rows had the kick at 3 ms, where fs_cold was still settling from its start-up (VREF 0.629 V against 0.567 V), so the kick now comes at 10 ms. The last version is kept. It adds 0.2 nA of standing current, and the start-up draws 1.66 nA after release at tt (development run with a 0 V source in its supply line). With the smaller tail the pull ran for about 0.15 ms past the threshold at slow_cold, and g4, g6 and the wells were pulled below their live values. At fs_cold the wells are still pulled to the pair sources, and the servo needs more than 1 ms to lift them the 0.3 V that fs needs.
