@@ -94,8 +94,8 @@ Figures here are from `signoff sim` runs of the benches named (schematic), unles
 
 - **A 0.42/20 µm NMOS stops ngspice at slow_cold.** With the replica bias XMrepbias at W = 0.42 µm, L = 20 µm, every transient at slow_cold stopped at the first time point with "Timestep too small", reported at the PNP. The same deck ran with W = 0.5 µm. The model check file of one development run named that device and a negative Pclm in its bin (W 0.42 to 0.55 µm, L 8 to 20.2 µm) at ss, but a one-device operating point at the same corner did not repeat the message, so the cause inside the model is not settled. XMrepbias is 0.5/20 µm.
 - **The lift kept charging the chain after release.** With the low detector switching 25 mV below xrep, the lift ran until about 1 ms at slow_cold, and VREF was 1.62 % (slow_cold) and 1.82 % (fs_cold) off 1 ms after a 100 µs ramp (startup bench). A four times wider x side moves the switching point to about 50 mV below xrep, and the errors are 0.21 % and 0.66 % in the kept version. VREF still rises through its final value near the check time on its way to an overshoot of 7 to 10 % at about 1.5 to 2 ms (development start-up deck), so the margin is small.
-- **The well servo is the slowest part of the cold start.** While the start-up fires, the wells sit 0.15 to 0.2 V below the pair sources. After release the servo lifts them at one to three unit currents into about a picofarad of gate-to-well capacitance, and at fs the well has to rise 0.3 V above x. g4 and g6 follow the wells up, M5 and M7 conduct less, and VREF overshoots to 0.63 V at fs_cold. Holding the wells at their sources while firing slowed the chain (10.9 % at slow_cold), keeping the servo running while firing gave 3.4 % and 1.6 %, and doubling the servo's currents made it ring (VREF 0.85 V at 0.6 ms at tt). None was kept (development start-up decks).
-- **A faster release helps fs at 1.8 V but not 1.4 V.** At fs, 0 °C and 1.8 V the kick drives the chain into the high state (VREF 1.14 V at 0.2 ms) and VREF has not settled 10 ms later, so the tc bench cannot judge fs_cold at 0 to 10 °C. The start-up is released at every temperature there. A sense device of 6/2 µm instead of 6/8 µm settled that case by 10 ms but left 1.37 % at fs_cold, 1.4 V, 1 ms after the ramp (development decks). Not kept.
+- **The well servo is the slowest part of the cold start.** While the start-up fires, the wells sit 0.15 to 0.2 V below the pair sources. After release the servo lifts them at one to three unit currents into about a picofarad of gate-to-well capacitance (estimate), and at fs the well has to rise 0.3 V above x. g4 and g6 follow the wells up, M5 and M7 conduct less, and VREF overshoots to 0.63 V at fs_cold. Holding the wells at their sources while firing slowed the chain (10.9 % at slow_cold), keeping the servo running while firing gave 3.4 % and 1.6 %, and doubling the servo's currents made it ring (VREF 0.85 V at 0.6 ms at tt). None was kept (development start-up decks).
+- **A faster release helps fs at 1.8 V but not 1.4 V.** At fs, 0 °C and 1.8 V the kick of the first cut drove the chain into the high state (VREF 1.14 V at 0.2 ms), and VREF had not settled 10 ms later. With the kept version VREF still moves by 0.03 to 0.23 mV over the last 0.5 ms of each 10 ms run from 0 to 25 °C, while the servo lifts the wells, so the tc bench makes no figure at fs_cold. The start-up is released at every temperature there. A sense device of 6/2 µm instead of 6/8 µm settled that case by 10 ms but left 1.37 % at fs_cold, 1.4 V, 1 ms after the ramp (development decks). Not kept.
 - **A slow ramp leaves no time at the cold corners.** During a 10 ms ramp at slow_cold, fire sits only 0.2 to 0.5 V above ve, because Cfire lifts it with about 10 pA (hand estimate) while the partly running core discharges it through the sense device. The kick into ve is then weak, the core runs well below its live current until the ramp ends, and 1 ms later VREF is 7.4 % low (3.3 % at fs_cold). After a 100 µs dip at fs_cold the chain comes back at the core's own settling rate and is 5.3 % low 1 ms later (startup_cases bench). A 12 × 12 µm Cfire brought the dip to 0.14 % at slow_cold and 1.5 % at fs_cold but left 10 % after a 100 µs ramp, a 9 × 9 µm Cfire left 9 to 10 %, a sense device of a half or a quarter unit gave 8 to 12 % at the cold corners after a 100 µs ramp, and a 3 µm wide kick device left 5.5 % after the 10 ms ramp at slow_cold (development decks). None was kept.
 - **The pull-down fired on the start-up overshoot.** With the high detector at 25 mV above xrep, the overshoot of x after a cold start fired the pull, VREF fell to 0.50 V at 2 ms at slow_cold, and at fs_cold the chain was still recovering at 3 ms, where the headroom bench read M4 at −8.9 mV (headroom bench). At 50 mV the pull stays off in a normal start, and the headroom margin at fs_cold is 15.9 mV.
 - **Charge kick.** About 3 pC into VREF lifts x, c, g4, g6 and both wells to about 1.2 V. The first pull-down had most of its strength on vref, so it emptied vref within 0.2 ms while g6 and the wells stayed high, and VREF came back up behind them to 1.0 V. The well servo cannot lower a well past a high gate line, and it pulls the well up while g4 sits above x. Kick bench, error 1 ms after the kick at tt, slow_cold and fs_cold:
@@ -108,4 +108,4 @@ Figures here are from `signoff sim` runs of the benches named (schematic), unles
 | the same, with the high detector's tail doubled to half a unit so that the pull stops sooner | 0.03 % | 0.05 % | 15.7 % |
 
 The first two rows had the kick at 3 ms, where fs_cold was still settling from its start-up (VREF 0.629 V against 0.567 V), so the kick now comes at 10 ms. The last version is kept. It adds 0.2 nA of standing current, and the start-up draws 1.66 nA after release at tt (development run with a 0 V source in its supply line). With the smaller tail the pull ran for about 0.15 ms past the threshold at slow_cold, and g4, g6 and the wells were pulled below their live values. At fs_cold the wells are still pulled to the pair sources, and the servo needs more than 1 ms to lift them the 0.3 V that fs needs.
-- **Crossings.** The start-up benches were run once at the crossings of `make crossings` (signoff sim on the crossings configuration). The start-up missed at fs_hot (5.3 % 1 ms after the ramp, 7.2 % with the first cut), where the servo lifts the wells from about 0.55 V to 1.32 V over 3 ms. The kick missed at fs_hot (17.8 %) and at ss, 0 °C with low capacitance (3.9 %). The restoring current was 0.74 units at ff_cold against 1.82 with the first cut: with VREF held at its live value from the start, x overshoots, the pull fires, and its well pull-downs keep x above the threshold while VREF cannot move, so the step 50 mV below the live value is read while that state decays. A free VREF does not stay there. Pulling the wells to their sources instead, or through sinks a quarter as wide, removed this and left 7.5 % and 6.2 % on the kick at slow_cold (development runs). Every other start-up row was met at the crossings.
+- **Crossings.** The start-up benches were run once at the crossings of `make crossings` (signoff sim on the crossings configuration). The start-up missed at fs_hot (5.3 % 1 ms after the ramp, 7.2 % with the first cut), where the servo lifts the wells from about 0.55 V to 1.32 V over 3 ms. After a 10 ms ramp VREF was 1.24 % off at fs_hot and 13.8 % at ss, 0 °C with low capacitance (ss_cold_low_c), and after a dip 13.4 % and 1.47 %. The kick missed at fs_hot (17.8 %) and at ss_cold_low_c (3.9 %). The restoring current was 0.74 units at ff_cold against 1.82 with the first cut: with VREF held at its live value from the start, x overshoots, the pull fires, and its well pull-downs keep x above the threshold while VREF cannot move, so the step 50 mV below the live value is read while that state decays. A free VREF does not stay there. Pulling the wells to their sources instead, or through sinks a quarter as wide, removed this and left 7.5 % and 6.2 % on the kick at slow_cold (development runs). The start-up, start-up case, kick and restore rows were met at ss_hot, ff_cold (restore aside), sf_cold and ff_hot_high_c.
