@@ -69,13 +69,12 @@ XMliftlim liftlim vg1 vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd
 * recovering from the pull 3 ms after the ramp.
 XMhighr highdiode xrep hightail vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMhighx high x hightail vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* Half a unit of tail, twice the low detector's, so that the pull stops within
-* about 0.1 ms of x passing the threshold at slow_cold
+* Half a unit of tail, twice the low detector's, and a strong release below, so
+* that the pull ends soon after x falls through the threshold
 XMhightail hightail vg1 vss vss sky130_fd_pr__nfet_01v8 w=3 l=8 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMhighload_1 highdiode highdiode vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMhighload_2 high highdiode vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMpullp pull high vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* Strong release, so that the pull stops soon after x passes the threshold
 XMpulln pull vg1 vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * CHAIN PULL-DOWN
