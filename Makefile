@@ -49,15 +49,18 @@ slopes:
 	done; cd build/slopes && paste tt.txt slow_cold.txt fast_hot.txt fs_cold.txt sf_hot.txt; exit $$status
 
 # Shortest bench of each block at the crossings of signoff/crossings/crossings.toml,
-# every result recorded in build/crossings and summarised in doc/crossings.md
+# every result recorded in build/crossings and summarised in doc/crossings.md. The
+# benches may run side by side (make -j5 crossings); the corners of one bench run in turn.
 CROSSINGS := ss_hot ff_cold sf_cold fs_hot ss_cold_low_c ff_hot_high_c
 CROSSING_BENCHES := startup function testmode buffer_loop open_pins
-crossings:
-	@mkdir -p build/crossings; for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
-		$(SIGNOFF) sim signoff/crossings/crossings.toml $$bench --corner $$corner \
-			> build/crossings/$$bench.$$corner.txt 2>&1; \
-		grep -h "^row" build/crossings/$$bench.$$corner.txt || echo "$$bench at $$corner: no rows printed"; \
-	done; done
+crossings: $(addprefix crossings-,$(CROSSING_BENCHES))
+
+crossings-%:
+	@mkdir -p build/crossings; for corner in $(CROSSINGS); do \
+		$(SIGNOFF) sim signoff/crossings/crossings.toml $* --corner $$corner \
+			> build/crossings/$*.$$corner.txt 2>&1; \
+		grep -h "^row" build/crossings/$*.$$corner.txt || echo "$* at $$corner: no rows printed"; \
+	done
 
 # README plots from the last signoff run; needs gnuplot
 plots:
