@@ -109,3 +109,20 @@ Figures here are from `signoff sim` runs of the benches named (schematic), unles
 
 The first two rows had the kick at 3 ms, where fs_cold was still settling from its start-up (VREF 0.629 V against 0.567 V), so the kick now comes at 10 ms. The last version is kept. It adds 0.2 nA of standing current, and the start-up draws 1.66 nA after release at tt (development run with a 0 V source in its supply line). With the smaller tail the pull ran for about 0.15 ms past the threshold at slow_cold, and g4, g6 and the wells were pulled below their live values. At fs_cold the wells are still pulled to the pair sources, and the servo needs more than 1 ms to lift them the 0.3 V that fs needs.
 - **Crossings.** The start-up benches were run once at the crossings of `make crossings` (signoff sim on the crossings configuration). The start-up missed at fs_hot (5.3 % 1 ms after the ramp, 7.2 % with the first cut), where the servo lifts the wells from about 0.55 V to 1.32 V over 3 ms. After a 10 ms ramp VREF was 1.24 % off at fs_hot and 13.8 % at ss, 0 °C with low capacitance (ss_cold_low_c), and after a dip 13.4 % and 1.47 %. The kick missed at fs_hot (17.8 %) and at ss_cold_low_c (3.9 %). The restoring current was 0.74 units at ff_cold against 1.82 with the first cut: with VREF held at its live value from the start, x overshoots, the pull fires, and its well pull-downs keep x above the threshold while VREF cannot move, so the step 50 mV below the live value is read while that state decays. A free VREF does not stay there. Pulling the wells to their sources instead, or through sinks a quarter as wide, removed this and left 7.5 % and 6.2 % on the kick at slow_cold (development runs). The start-up, start-up case, kick and restore rows were met at ss_hot, ff_cold (restore aside), sf_cold and ff_hot_high_c.
+- **The slow mode at the cold corners is the well servo after release.** Development decks of the whole circuit (100 µs ramp, then the supply stepped by 50 mV at 12 ms) read every loop node. At slow_cold a 50 mV step moved VREF by under 1 mV and it settled within 1 ms, so the line miss there came only from the start-up overshoot (VREF 640 mV at 1.5 ms against 582.9 mV, still moving 106 µV over the last 0.5 ms of the first level of the line bench). At fs_cold the wells rose from 0.36 V at 0.5 ms to 0.80 V at 4 ms and settled at 0.757 V only near 8 ms, g4 and g6 were 80 and 72 mV above their final values at 2.5 ms, and VREF peaked at 632 mV. No detector of the start-up sat near its threshold in normal operation at either corner (low, high and lag within 25 mV of vdd, fire at tens of µV). The sense diodes of the servos drifted for 20 ms at slow_cold, where their side of the split carries almost nothing, with no effect on VREF.
+- **A moving well drags the gate lines.** The gate-to-well capacitance of M4, M5 and the floor device couples every move of a well into its gate line, which only its one-unit sink can discharge. VREF follows the gate lines, so a well rising 0.2 V/ms after release held VREF 40 to 60 mV high at fs_cold. The same coupling gives the servo an immediate response of the wrong sign, so a faster servo rings. Attempts, as the largest VREF error from 1.1 ms on in a 10 ms development start-up deck (slow_cold / fs_cold):
+
+| Attempt | slow_cold | fs_cold |
+|---|---|---|
+| kept version before this change | 9.8 % at 1.5 ms | 11.4 % at 2.6 ms |
+| floor device at half / a quarter of M4 | 8.6 % / 7.9 % | 10.0 % / 9.2 % |
+| every servo current doubled by wider devices | 10.9 % | 7.7 %, well target moved (VSG4 at fs 81 mV against 113 mV) |
+| gate-side device Ms at 64/16 µm | 9.1 % | 12.0 % |
+| servo pull-ups kept running while firing | 3.5 % | 9.8 % |
+| only the floor unit Mmin kept running while firing | 3.6 % | 9.7 % |
+| short sense copy (4/2 µm), pull-ups running while firing | 3.7 % | 8.1 % |
+| faster servo by shorter tail and pull-down devices, or a pull-up copy of 2 or 3 | up to 4.7 % | VREF 0.84 to 1.06 V, the high state |
+| one pull-down unit switched off while firing, so the servo lifts the wells before release | 1.3 % | 4.4 %, but 2.8 % at 1.1 ms (startup bench) |
+| pull-ups running while firing, short sense copy, floor device a quarter of M4 (kept) | 1.5 % | 5.6 % at 2.1 ms |
+
+- **Kept: the servo runs while the start-up fires.** The pull-ups of nestar_wellbias now stay on while fire is high, so the wells climb with the chain instead of after release, and its inverters and rail switch are gone. The sense copy is 4/2 µm so that the sense node follows within the ramp, and the floor device is a quarter of M4, which lifts the floor about 35 mV above x at slow_cold and lowers g4 by 10 mV. Results (signoff sim, schematic): line 555 ppm/V and PSRR −48.1 dB at slow_cold, now made; startup 0.79 % (slow_cold) and 0.47 % (fs_cold); startup_ramp_10ms 2.43 % and 2.35 % (was 7.4 % and 3.3 %); startup_dip 1.41 % and 4.56 % (was 1.34 % and 5.3 %); kick 0.46 % at slow_cold and 16.4 % at fs_cold; tc 22.0 (tt), 18.5 (fast_hot), 55.8 (sf_hot, was 48.8) and 82.1 ppm/°C (slow_cold); headroom 6.7 mV at fast_hot and 13.7 mV at sf_hot. At fs_cold the wells still need 0.3 V after release, so line, PSRR and tc make no figure there, and VREF still overshoots by 5.6 % at 2.1 ms while the startup row, read at 1.1 ms, is met.
