@@ -126,3 +126,4 @@ The first two rows had the kick at 3 ms, where fs_cold was still settling from i
 | pull-ups running while firing, short sense copy, floor device a quarter of M4 (kept) | 1.5 % | 5.6 % at 2.1 ms |
 
 - **Kept: the servo runs while the start-up fires.** The pull-ups of nestar_wellbias now stay on while fire is high, so the wells climb with the chain instead of after release, and its inverters and rail switch are gone. The sense copy is 4/2 µm so that the sense node follows within the ramp, and the floor device is a quarter of M4, which lifts the floor about 35 mV above x at slow_cold and lowers g4 by 10 mV. Results (signoff sim, schematic): line 555 ppm/V and PSRR −48.1 dB at slow_cold, now made; startup 0.79 % (slow_cold) and 0.47 % (fs_cold); startup_ramp_10ms 2.43 % and 2.35 % (was 7.4 % and 3.3 %); startup_dip 1.41 % and 4.56 % (was 1.34 % and 5.3 %); kick 0.46 % at slow_cold and 16.4 % at fs_cold; tc 22.0 (tt), 18.5 (fast_hot), 55.8 (sf_hot, was 48.8) and 82.1 ppm/°C (slow_cold); headroom 6.7 mV at fast_hot and 13.7 mV at sf_hot. At fs_cold the wells still need 0.3 V after release, so line, PSRR and tc make no figure there, and VREF still overshoots by 5.6 % at 2.1 ms while the startup row, read at 1.1 ms, is met.
+- **A 4/1 µm sense copy keeps slow_cold within 1 % from 1.1 ms on.** After release at slow_cold g4 lagged its final value by 22 mV at 1.1 ms, because the wells were still catching up with x. With the sense copy of the servo at L = 1 µm instead of 2 µm (same width, so the same model bin and the same well target: VSG4 113.5 mV at fs_cold in both) the pull-up follows the gate line sooner, and the startup bench gives VREF within 0.43 % of its final value from 1.1 ms on at slow_cold (largest error at 1.23 ms), 0.023 % at tt and 0.002 % at fast_hot and sf_hot. fs_cold still peaks at 5.3 % at 2.05 ms. Other results of this version (signoff sim, schematic): startup 0.004 % (slow_cold) and 0.17 % (fs_cold); startup_ramp_10ms 3.36 % and 2.90 %; startup_dip 1.41 % and 4.39 %; kick 0.49 % and 16.4 %; tc 23.0 (tt), 17.7 (fast_hot), 55.8 (sf_hot) and 82.2 ppm/°C (slow_cold). At fs_cold and 1.8 V the tc bench now settles at every temperature but 0 °C, where VREF moves 21 µV over the last 0.5 ms against the 20 µV allowed.
