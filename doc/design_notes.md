@@ -131,3 +131,4 @@ The first two rows had the kick at 3 ms, where fs_cold was still settling from i
 - **The fs_cold tc run at 0 °C misses settling by 1 µV.** The tc bench starts afresh at each temperature at 1.8 V, and at fs, 0 °C the kick still drives the chain high first (VREF 0.80 V at 0.6 ms), the pull-down brings it back and the servo then lifts the wells. A sense copy of 4/0.5 µm settled every temperature (176.5 ppm/°C, VREF rising from 567.7 to 574.8 mV, mostly above 50 °C), but moved the well target at fast_hot (VSG4 149 mV against 142.5 mV) and failed startup_step_up and startup_step_down at fs_cold (1.60 % and 1.18 %). A floor device of 3/5 µm settled every temperature too (182.5 ppm/°C) and kept the step rows, but took tc at sf_hot from 55.8 to 58.9 ppm/°C, too close to the limit of 60 to keep. A larger floor device brings back the slow start: 10/5 µm gave 1.21 % at slow_cold from 1.1 ms on and 20/5 µm 2.73 % (development decks). None was kept (signoff sim, schematic, unless a deck is named).
 - **Why fs_cold is still slow.** At fs the servo has to lift the wells 0.29 V above x after the kick, at one unit current net (about 0.17 nA) into about a picofarad. A servo made faster by shorter tail and pull-down devices, or by a pull-up copy of 2 or 3, rang into the high state, because the gate-to-well coupling answers a rising well first with a falling VSG4. By hand analysis this is a right-half-plane zero near (n − 1)·gm4 over the gate-to-well capacitance, so the servo cannot be much faster than it is. Wider devices that double its currents move the well target instead. Lifting the wells before release, with one pull-down unit switched off while firing, brought VREF at 3 ms to within 6 to 9 mV but left it 2.8 to 5.0 % high at 1.1 ms, which fails the startup row. Line, PSRR and tc at fs_cold therefore still make no figure, and the startup row there is met at 1.1 ms while VREF peaks 5.3 % high at 2.05 ms.
 - **A lower well target shortens the lift but eats the window.** With the gate-side device Ms at 16/8 µm (half the ratio) the target fell to VSG4 = 92 mV at fs_cold and 115.5 mV at fast_hot, and VREF at fs_cold peaked 2.8 % high and was 7.8 mV off at 3 ms. At 8/8 µm VSG4 was 70 mV at fs_cold, below 3φt (70.6 mV), and VREF was still 2.1 mV off at 3 ms, against the 1 mV that the psrr bench allows. Both took slow_cold to 2.1 to 2.2 % from 1.1 ms on (development decks). Not kept. Even at the edge of saturation the servo cannot bring fs_cold to its settled state by 3 ms.
+- **Entering test mode at the cold corners.** The testmode bench enters test mode after the start-up, so its VREF shift carried the start-up tail. Before the servo change it read 5.16 mV at slow_cold and 63.1 mV at fs_cold, and with the kept version 0.203 mV and 21.2 mV (signoff sim testmode, schematic). tt, fast_hot and sf_hot stay at 0.009 to 0.020 mV.
