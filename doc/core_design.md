@@ -2,9 +2,9 @@
 
 The reference is the self-cascode sub-bandgap core of *Resistorless sub-bandgap voltage reference with self-cascode PTAT and BJT bias* (Sections II and III), sized for SKY130. Q1 (pnp_05v5_W0p68L0p68) carries IE = K1·I from emitter `ve` to vss. M1 is a diode at the bottom (`vg1`) and the input of the NMOS mirror, whose sinks carry the unit current I. M2 and M3, gates at `ve`, form the NMOS self-cascode (SC) pair between `vg1`, `x` and `ve`. Two pfet_01v8_lvt SC pairs follow: M4/M5 between `x` and `c`, and M6/M7 between `c` and `vref`. M3's current is reused by M4 at `x`.
 
-A cascoded PMOS mirror feeds (K1 + 1)·I into `ve` and (K2 + 1)·I into `vref`. Two M8 units, cascoded by a device with its gate at `ve`, close the loop into the mirror input. By KCL I3 = I4 = I6 = I, I2 = I5 = K2·I and I7 = (K2 + 1)·I.
+A cascoded PMOS mirror feeds (K1 + 1)·I into `ve` and (K2 + 1)·I into `vref`. Four M8 units, cascoded by a device with its gate at `ve`, close the loop into the mirror input. By KCL I3 = I4 = I6 = I, I2 = I5 = K2·I and I7 = (K2 + 1)·I.
 
-We made one change to the paper's circuit. M2 and M3 sit in their own p-well inside a deep n-well, with the p-well tied to `vg1` (M2's source) and the deep n-well to vdd, as the PMOS pairs are tied to their lower sources. With the bulk at vss, M3 alone sets x = (VE − VT0)/n + φt·ln(2e·ISQ·S3/I), and the body effect keeps `x` too low for the sink under the upper PMOS pair. We checked this with the same M3 and the M1 units widened to 40/8 µm for the same unit current. `x` was then 0.412 V instead of 0.476 V at tt, and the sink under `g4` was left with 88 mV at slow_cold and 62 mV at sf_hot, below the 0.1 V it needs (development operating-point runs of nestar_ref alone, schematic, not a committed bench). With the p-well at `vg1`, x = VE − VGS3. As a result, M1 and M2 divide VE by 2 instead of n + 1, and VREF is 0.60 V.
+We made one change to the paper's circuit. M2 and M3 sit in their own p-well inside a deep n-well, with the p-well tied to `vg1` (M2's source) and the deep n-well to `ve`. With the bulk at vss, M3 alone sets x = (VE − VT0)/n + φt·ln(2e·ISQ·S3/I), and the body effect keeps `x` too low for the sink under the upper PMOS pair. We checked this with the same M3 and the M1 units widened to 40/8 µm for the same unit current. `x` was then 0.412 V instead of 0.476 V at tt, and the sink under `g4` was left with 88 mV at slow_cold and 62 mV at sf_hot, below the 0.1 V it needs (development operating-point runs of nestar_ref alone, schematic, not a committed bench). With the p-well at `vg1`, x = VE − VGS3. As a result, M1 and M2 divide VE by 2 instead of n + 1, and VREF is 0.60 V.
 
 ## Device parameters
 
@@ -51,71 +51,71 @@ K1 = 16 and K2 = 6. K1 is four times the paper's value because every 10 mV of VE
 | M1 | 6/8 | 6 | NMOS mirror input, K2 units |
 | M2 | 20/1 | 1 | p-well at vg1 |
 | M3 | 20/1 | 45 | K2·S3/S2 = 270 |
-| M4, M5 | 5/5 lvt | 2, 2 | well at c |
-| M6, M7 | 5/5 lvt | 2, 3 | well at vref |
+| M4, M5 | 5/5 lvt | 4, 4 | well w1, held by a servo |
+| M6, M7 | 5/5 lvt | 2, 3 | well w2, held by a servo |
 | M10, M11 (sinks under g4, g6) | 6/8 | 1 each | one M1 unit |
-| M8 | 6/8 | 2 | cascode 4/1, gate at ve |
-| PMOS mirror units | 4/5 | 2 in, 17 to ve, 7 to vref, 1 to icopy | cascodes 4/0.5 |
+| M8 | 6/8 | 4 | cascode 4/1, gate at ve |
+| PMOS mirror units | 4/10 | 4 in, 17 to ve, 7 to vref, 1 to icopy | cascodes 4/0.5 |
 | cascode bias | six 1/8 in series | 1 | sink of one unit |
 | Cve, Cvg1 | MIM 22 × 22 | | 1 pF each |
 | Cg4, Cg6 | MIM 15 × 15 | | 0.5 pF each, for start-up |
 
-Every matched device has at least 10 µm² and is a separate instance.
+Every matched device of the core and the mirror has at least 20 µm² and is a separate instance. The PMOS units are 40 µm² and the mirror input and M8 four units each, because a sensitivity run put most of the VREF mismatch there (see the design notes).
 
-## Headroom window
+## Well servo of the lvt pairs
 
-The upper devices M4 and M6 must satisfy 3φt ≤ VSG ≤ source − 0.1 V. The lower bound keeps them saturated, and the upper bound leaves 0.1 V for the NMOS sink under their gates. M3 has only the lower bound. The first table is from development operating-point runs of nestar_ref alone at each corner's own supply and temperature (schematic, not a committed bench). All figures are in mV.
+The lvt VSG of a 5/5 device at 1 nA moves by about 0.42 V over process and temperature, while the window of the upper devices M4 and M6 (3φt ≤ VSG ≤ source − 0.1 V) is only 0.28 to 0.38 V wide. With the wells tied to the pairs' sources, M4 left saturation at fs from 20 °C up, the sink under g4 ran out of headroom at sf, 0 °C, and at the fast-NMOS corners the pairs gave only 73 to 85 % of their ideal slope.
 
-| Corner | 3φt | VSG4 | x − 0.1 | VSG6 | c − 0.1 | VGS3 |
-|---|---|---|---|---|---|---|
-| tt | 77.6 | 224.0 | 375.8 | 222.1 | 441.1 | 152.1 |
-| slow_cold | 70.6 | 326.3 | 377.1 | 324.7 | 435.6 | 183.4 |
-| fast_hot | 88.7 | 95.8 | 367.4 | 93.7 | 440.3 | 95.2 |
-| fs_cold | 70.6 | 75.5 | 365.0 | 74.0 | 419.1 | 176.6 |
-| sf_hot | 88.7 | 339.7 | 380.5 | 337.7 | 457.9 | 101.6 |
+Each pair's n-well (w1 for M4/M5, w2 for M6/M7) is therefore driven by nestar_wellbias. Two NMOS with a common source split a two-unit tail between the pair's source and its gate line. The device on the gate line is 32 times wider, so it takes one unit when VSG of the upper device is n·φt·ln(64), about 6φt. A short PMOS copy (4/1 µm) of that side pulls the well up, and two sink units pull it down through an lvt floor device, a quarter of M4, whose gate is the same gate line. Where VSG is already above the target (slow_cold, tt, sf_hot), the floor device holds the well 40 to 55 mV above the pair's source, so the well never forward-biases the sources. Raising the well raises the lvt threshold, so the servo holds VSG of M4 and M6 near 6φt wherever the process and temperature put them.
 
-The headroom bench checks the same window on the whole circuit. It prints the margin of VSD (VDS) over 3φt for M3, M4 and M6 and over 4φt for the sinks M10 and M11, whose drains are the PMOS gates (headroom bench, CI run, schematic).
+The servo runs while the start-up fires, so that the wells climb with the chain. A well lifted after release drags the gate lines up through the lvt gate capacitance, and only the one-unit sink under each gate line can take that charge away, so VREF is held high for milliseconds. At fs_cold the wells still need about 0.3 V after release, and that corner settles slowly (see `signoff/pending`).
 
-| Corner | M3 | M4 | M6 | M10 | M11 |
+## Slopes at each corner
+
+`make slopes` runs the slopes bench at 1.8 V, 0 and 70 °C, at each corner's process (schematic, run of this revision's cells). The table gives the change from 0 to 70 °C of each part of VREF and, for each pair, its share of the ideal change k/q·ln(ratio)·70 K (33.79 mV for the NMOS pair, 11.74 mV for M4/M5 and 10.46 mV for M6/M7). All changes are in mV.
+
+| Process | VG1 | x − vg1 (share) | c − x (share) | VREF − c (share) | VREF |
 |---|---|---|---|---|---|
-| tt | 74.5 | 146.4 | 144.5 | 148.3 | 215.6 |
-| slow_cold | 112.8 | 255.7 | 254.1 | 56.6 | 116.7 |
-| fast_hot | 6.5 | 7.1 | 5.0 | 253.3 | 328.3 |
-| fs_cold | 106.0 | 4.9 | 3.3 | 295.4 | 351.0 |
-| sf_hot | 12.9 | 251.0 | 248.9 | 22.5 | 102.0 |
+| tt | −54.52 | 34.33 (1.016) | 11.37 (0.969) | 9.77 (0.934) | +0.96 |
+| ss | −53.32 | 34.60 (1.024) | 11.66 (0.993) | 10.43 (0.997) | +3.37 |
+| ff | −55.63 | 34.45 (1.020) | 11.34 (0.966) | 9.71 (0.928) | −0.13 |
+| fs | −53.42 | 36.14 (1.069) | 12.88 (1.097) | 11.69 (1.117) | +7.29 |
+| sf | −54.68 | 33.51 (0.991) | 9.90 (0.843) | 8.84 (0.845) | −2.43 |
 
-The window holds at all five corners, but only by 3 to 7 mV at its lower edge (fs_cold, fast_hot) and by 22 mV at its upper edge (sf_hot). The lvt VSG of M4 moves by about 0.4 V over every process and temperature in the range, while `x` is at most VE − 3φt. The window therefore cannot hold over the whole 0 to 70 °C sweep at the cross corners. At sf and 0 °C the sink under g4 has 53 mV, and at fs above 60 °C M4 and M6 fall below 3φt. The tc misses below come from these two cases.
+The window of the upper lvt devices, in mV at both ends of the sweep: VSG of M4 and M6, the saturation margin (the least VSG less 3φt) and the sink margin (the least gate line less 0.1 V).
 
-## Mirror network and start-up
+| Process | VSG4 0 / 70 °C | VSG6 0 / 70 °C | saturation margin 0 / 70 °C | sink margin 0 / 70 °C |
+|---|---|---|---|---|
+| tt | 234.7 / 150.8 | 254.3 / 153.5 | 164.0 / 62.0 | 147.8 / 211.5 |
+| ss | 296.2 / 187.2 | 315.4 / 209.8 | 225.6 / 98.5 | 80.2 / 170.5 |
+| ff | 175.0 / 141.7 | 194.9 / 143.6 | 104.4 / 53.0 | 213.0 / 225.1 |
+| fs | 114.9 / 136.9 | 117.2 / 139.9 | 44.3 / 48.1 | 249.9 / 210.6 |
+| sf | 418.2 / 300.8 | 439.8 / 326.2 | 347.6 / 212.0 | −17.7 / 78.6 |
 
-The PMOS outputs are low-voltage cascodes. Their gate `pcas` comes from a one-unit branch through a stack of six 1/8 PMOS, which keeps the mirror devices about six thermal voltages into saturation. The mirror input carries two units, which reduces its mismatch and doubles the current that drives `pgate`. `pgate` must carry no capacitance to vss, because the pgate line then lags the supply and its ripple reaches `vref` through the 7:2 ratio of the vref source. For the same reason its wire load is drawn to vdd.
+With the servo the pairs give 93 to 102 % of their ideal slope at tt, ss and ff, and the window holds at both ends there. At fs the servo lifts the wells furthest, and the pairs give 107 to 112 %, because the well bias itself falls over the sweep and each pair's drain-source voltage grows by about 4 mV per volt of well bias. At sf the pairs give about 84 %. There the wells sit at their floor, since VSG is already above 6φt, and at 0 °C the sink under g4 is 17.7 mV short of its 0.1 V.
 
-The start-up is static. An lvt device at zero gate drive (2 pA at tt, 19 pA at fs_cold, where the unit current is 160 pA) charges `fire`, helped by a 53 fF MIM from vdd during the ramp. One sink unit on `vg1` discharges it once the core runs. While `fire` is high it pulls `pcas` to vss and `pgate` into `ve`. Returning the kick current into `ve` rather than vss raises VE together with the mirror, so M2 conducts and the PTAT chain comes up from below. The chain can only move down at the rate of the M3 current deficit (at most I into about 2.5 pF), so an overshoot takes milliseconds to recover. For this reason, the lvt gate lines also carry 0.5 pF to vss. Without it, g6 follows vref through the well capacitance, M7 stays off and vref rises to the rail.
+## Inversion coefficients
 
-`icopy` is one mirror unit with its cascode. The test buffer is biased from its own reference, so the reference has no bias output.
+The inversion coefficient IC = ID/(ISQ·W/L) of each core device at its largest current, which is at sf_hot (I = 4.30 nA, function bench, schematic), with ISQ from the device bench at sf_hot (354 nA per square for the nfet, 30.6 nA per square for the lvt pfet). We take IC ≤ 0.1 as deep weak inversion.
 
-## Results
+| Device | Current | W/L (total) | IC |
+|---|---|---|---|
+| M1 (one unit), M8, M10, M11 | I | 0.75 | 0.016 |
+| M2 | K2·I | 20 | 0.004 |
+| M3 | I | 900 | 0.00001 |
+| M4 | I | 4 | 0.035 |
+| M5 | K2·I | 4 | 0.21 |
+| M6 | I | 2 | 0.070 |
+| M7 | (K2 + 1)·I | 3 | 0.33 |
 
-These are the figures of a first cut tuned at tt, from the CI run `signoff run signoff/nestar.toml` of the whole circuit (schematic). The benches are in `bench/`, and every run sets gmin to 1e-15, since ngspice's default of 1 pS puts pA paths across every junction of a nA circuit.
+M5 and M7, the lower devices of the lvt pairs, are in moderate inversion at sf_hot. This is one cause of the 85 % share at sf, and the temperature coefficient there carries it.
 
-| Figure | tt | slow_cold | fast_hot | fs_cold | sf_hot | Bench |
-|---|---|---|---|---|---|---|
-| VREF (mV) | 598.3 | 586.8 | 603.7 | 566.5 | 625.3 | function |
-| unit current I (nA) | 0.911 | 0.291 | 2.65 | 0.160 | 4.22 | function (M10 current) |
-| supply current, normal mode (nA) | 24.6 | 8.0 | 71.0 | 4.3 | 116.0 | function |
-| tc, 0 to 70 °C at 1.8 V (ppm/°C) | 24.9 | 97.9 | 106.9 | fails above 60 °C | 108.6 | tc |
-| line, 1.4 to 1.95 V (ppm/V) | 514 | 607 | 524 | 677 | 521 | line |
-| PSRR at 100 Hz, 1.4 V (dB) | −60.2 | −51.2 | −66.3 | −47.1 | −67.2 | psrr |
-| start-up error at 1.1 ms, 100 µs ramp (%) | 0.002 | 0.91 | 0.0001 | 0.58 | 0.0003 | startup |
-| itest against I, at 0 V / at vdd − 0.4 V (%) | 0.13 / 0.16 | 1.75 / 1.72 | 1.71 / 1.77 | 1.98 / 2.02 | 1.49 / 1.44 | itest |
+## Mirror network
 
-The supply current is 27.05 unit currents, that is (K1 + 1) + (K2 + 1) + 2 + 1, and the start-up reference adds 2 pA at tt. Over 50 mismatch samples at tt (mismatch bench) σ(VREF)/µ is 1.12 %, with every sample's tc at 80 ppm/°C or less. Most of the mismatch comes from the current-reuse node, where I3 = I2 + I4 − I5 turns a mismatch ε of the VREF source into 7ε of I3.
+The PMOS outputs are low-voltage cascodes. Their gate `pcas` comes from a one-unit branch through a stack of six 1/8 µm PMOS, which keeps the mirror devices about six thermal voltages into saturation. `pgate` must carry no capacitance to vss, because the pgate line then lags the supply and its ripple reaches `vref` through the 7:4 ratio of the VREF source to the mirror input. In the layout pgate and pcas run over metal at vdd and away from the quiet nets. `icopy` is one mirror unit with its cascode. The test buffer is biased from its own reference, so the reference has no bias output.
 
-## Known misses
+## Start-up
 
-- tc at the four outer corners (98 to 109 ppm/°C against the limit of 60). At fs, VREF leaves its operating point above 60 °C. These follow from the headroom window above.
-- Mismatch σ/µ is 1.12 % over 50 samples, above the 1 % limit. In a 50-sample development run, doubling the PMOS unit area and making the NMOS unit four times larger brought it to 0.76 %, but the start-up must be tuned again for the slower gate lines that result.
-- Settling is slower than a 150 µs time constant. After a 20 pA step into vref the time constant is 102 µs at tt, 305 µs at slow_cold and 501 µs at fs_cold, and after a 100 pA step into ve it is 250, 682 and 1034 µs (development step runs of nestar_ref alone, not a committed bench). The start-up still lands within 1 % at 1.1 ms at all five corners because it approaches from below.
-- One millisecond after a 10 ms ramp, VREF is 84.9 % off at sf_hot and 4.0 % at slow_cold. One millisecond after a 100 µs dip to 0.6 V it is 16.8 % off at slow_cold and 7.1 % at fs_cold (startup_cases bench, CI run). The lvt reference current follows the PMOS corner while the core current follows the NMOS corner, so at sf_hot it is 1/3000 of the unit current, and the start-up releases while the core is still near zero.
-- The p-well to deep n-well junction of M2 and M3 is not in the schematic. The kit's model for it did not give a usable leakage in ngspice, so its leakage into `vg1` at 70 °C is unchecked.
-- Not run: extraction, the crossings, and the model.
+The start-up is static and has 45 devices. Its dead-core reference is the leakage of an NMOS at zero gate drive, mirrored onto `fire`, so it follows the NMOS corner and temperature of the sense device, which is a copy of the core's unit. A 6 × 6 µm MIM from vdd lifts `fire` during the supply ramp, when the leakage alone would take milliseconds. While `fire` is high it pulls `pcas` to vss and `pgate` into `ve`. Returning the kick current into `ve` rather than vss raises VE together with the mirror, so M2 conducts and the PTAT chain comes up from below. A lag detector (1.5 mirror units against one sink unit) boosts `pgate` by a limited amount after a dip leaves the mirror behind the sinks.
+
+A replica of `x` (four M3 units in the vg1 p-well, over a vg1 sink) feeds two detectors. While x sits about 50 mV below the replica, a switched mirror lifts x by a few sink units. While x sits about 50 mV above it, as in the high state where M3 is off and x follows VREF, vref, g4, g6 and both wells are pulled down, each through a sink limited by vg1, so a collapsed core is never held down. Both detectors are off in normal operation. After release the start-up draws 1.66 nA at tt.
