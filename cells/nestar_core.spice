@@ -15,7 +15,7 @@ XM1_6 vg1 vg1 vss vss sky130_fd_pr__nfet_01v8 w=6 l=8 ad=1.74 as=1.74 pd=12.58 p
 
 * NMOS SELF-CASCODE PAIR
 * M2 and M3 sit in their own p-well inside a deep n-well, with the p-well at vg1
-* and the deep n-well at vdd. With the bulk at vss the body effect of M3 holds x
+* and the deep n-well at ve. With the bulk at vss the body effect of M3 holds x
 * about 60 mV lower at the same current, and the sink under g4 then runs out of
 * headroom at slow_cold and sf_hot.
 * M2 is one 20/1 unit and M3 is 45 of them, so K2*S3/S2 = 270
