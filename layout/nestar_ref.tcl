@@ -1,15 +1,18 @@
 # SIZES AND COUNTS
 # Unit sizes in um. Each array's unit pattern is drawn row by row in its own section
 # below, one letter a unit, with the letters listed beside it.
-set mirror_unit   {w 4 l 5}       ;# PMOS mirror unit
+set mirror_unit   {w 4 l 10}      ;# PMOS mirror unit, also the well bias copies
 set cascode_unit  {w 4 l 0.5}     ;# its cascode
 set stack_unit    {w 1 l 8}       ;# cascode bias stack, six in series
-set sink_unit     {w 6 l 8}       ;# NMOS sink unit, M1 and M8 included
+set sink_unit     {w 6 l 8}       ;# NMOS sink unit: M1, M8, M10, M11, sinks and tails
 set m3_unit       {w 10 l 1}      ;# half of an M2 or M3 unit (20/1 in the schematic)
-set lvt_unit      {w 5 l 5}       ;# M4 to M7
+set lvt_unit      {w 5 l 5}       ;# M4 to M7, and the floor devices in fours
 set m8c_unit      {w 4 l 1}
-set kick_unit     {w 0.42 l 1}
+set small_unit    {w 0.42 l 1}    ;# start-up kicks, well bias inverters
 set startup_ref   {w 2 l 4}       ;# lvt, zero gate drive
+set rail_unit     {w 2 l 0.5}
+set split_narrow  {w 1 l 8}       ;# Mf
+set split_wide    {w 8 l 8}       ;# Ms, four in parallel
 set cap_ve        {w 22 l 22}     ;# MIM, over the sink array
 set cap_vg1       {w 22 l 22}
 set cap_g4        {w 15 l 15}     ;# MIM, over the lvt pairs
@@ -19,8 +22,12 @@ set cap_fire      {w 5 l 5}       ;# MIM, over the start-up reference
 # Routing grid
 set bus_width   0.36      ;# m2 bus, as tall as a via1 landing
 set bus_pitch   0.7
-set track_width 0.4       ;# m3 track
+set track_width 0.4       ;# m3 or m4 track
 set track_pitch 1.0
+
+# The deep n-well of M2 and M3 sits at ve. At vdd its 0.3 pF junction to the p-well
+# at vg1 put the supply straight onto vg1.
+set dnwell_tie ve
 
 # UNITS AND PAINT
 snap internal
@@ -32,6 +39,10 @@ proc rect {layer x1 y1 x2 y2} {
     if {$y1 > $y2} { lassign [list $y2 $y1] y1 y2 }
     box values [u $x1] [u $y1] [u $x2] [u $y2]
     paint $layer
+}
+proc unpaint {layer x1 y1 x2 y2} {
+    box values [u $x1] [u $y1] [u $x2] [u $y2]
+    erase $layer
 }
 
 # Contacts centred on (x, y), drawn by the kit's own procedures
@@ -96,6 +107,10 @@ proc device {type size args} {
     lassign [layer_box $cell polycont] x1 y1 x2 y2
     set terminal($cell,G) [list [expr {$x1 - 0.06}] [expr {$y1 - 0.03}] [expr {$x2 + 0.06}] [expr {$y2 + 0.03}]]
     set terminal($cell,box) [layer_box $cell $contact]
+    load $cell
+    select top cell
+    set terminal($cell,outline) [lmap v [select bbox] {um $v}]
+    select clear
     load nestar_ref
     return $cell
 }
@@ -123,6 +138,10 @@ proc term_x {name which} {
     lassign [term $name $which] x1 y1 x2 y2
     expr {($x1 + $x2) / 2.0}
 }
+proc term_y {name which} {
+    lassign [term $name $which] x1 y1 x2 y2
+    expr {($y1 + $y2) / 2.0}
+}
 
 # A metal 1 run from a terminal straight up or down to y, ending on a via1 there
 proc drop {name which y {via 1}} {
@@ -130,6 +149,14 @@ proc drop {name which y {via 1}} {
     set x [expr {($x1 + $x2) / 2.0}]
     if {$y < $y1} { rect m1 $x1 [expr {$y - 0.18}] $x2 $y1 } else { rect m1 $x1 $y2 $x2 [expr {$y + 0.18}] }
     if {$via} { via1 $x $y }
+}
+
+# A metal 1 run from the gate strip, between the diffusion strips, to a via1 at y
+proc gate_drop {name y} {
+    lassign [term $name g] x1 y1 x2 y2
+    set x [expr {($x1 + $x2) / 2.0}]
+    if {$y < $y1} { vwire m1 $x [expr {$y - 0.18}] $y2 0.3 } else { vwire m1 $x $y1 [expr {$y + 0.18}] 0.3 }
+    via1 $x $y
 }
 
 # Ties the gate strip to the drain (diode) or to both diffusions (dummy)
@@ -149,9 +176,10 @@ proc bus {y x1 x2} {
 }
 
 # A tap ring on the outline of a box, by the kit's guard ring procedures, with metal 1
-# over it. kind is nwell (an n-well with its ring), dnwell (a deep n-well with its
-# n-well ring), ptap or ntap.
-proc tap_ring {kind x1 y1 x2 y2} {
+# over it except on the sides listed in bare (n, s, e, w), which other wires cross.
+# kind is nwell (an n-well with its ring), dnwell (a deep n-well with its n-well
+# ring), ptap or ntap.
+proc tap_ring {kind x1 y1 x2 y2 {bare {}}} {
     box values [u $x1] [u $y1] [u $x2] [u $y2]
     switch $kind {
         nwell { sky130::nwell_draw }
@@ -163,11 +191,13 @@ proc tap_ring {kind x1 y1 x2 y2} {
             lassign [list [expr {$x1 - 0.03}] [expr {$y1 - 0.03}] [expr {$x2 + 0.03}] [expr {$y2 + 0.03}]] x1 y1 x2 y2
         }
     }
-    foreach {a1 b1 a2 b2} [list $x1 $y1 $x1 $y2  $x2 $y1 $x2 $y2] {
+    foreach {side a1 b1 a2 b2} [list w $x1 $y1 $x1 $y2  e $x2 $y1 $x2 $y2] {
+        if {$side in $bare} continue
         rect mcon [expr {$a1 - 0.085}] [expr {$b1 + 0.3}] [expr {$a2 + 0.085}] [expr {$b2 - 0.3}]
         rect m1 [expr {$a1 - 0.145}] [expr {$b1 - 0.145}] [expr {$a2 + 0.145}] [expr {$b2 + 0.145}]
     }
-    foreach {a1 b1 a2 b2} [list $x1 $y1 $x2 $y1  $x1 $y2 $x2 $y2] {
+    foreach {side a1 b1 a2 b2} [list s $x1 $y1 $x2 $y1  n $x1 $y2 $x2 $y2] {
+        if {$side in $bare} continue
         rect mcon [expr {$a1 + 0.3}] [expr {$b1 - 0.085}] [expr {$a2 - 0.3}] [expr {$b2 + 0.085}]
         rect m1 [expr {$a1 - 0.145}] [expr {$b1 - 0.145}] [expr {$a2 + 0.145}] [expr {$b2 + 0.145}]
     }
@@ -182,9 +212,20 @@ proc tap_stripe {kind y x1 x2} {
     rect $contact [expr {$x1 + 0.3}] [expr {$y - 0.085}] [expr {$x2 - 0.3}] [expr {$y + 0.085}]
 }
 
-proc trunk {net y1 y2} {
+# Wells and the nets they sit on, for the well junction listing. An n-well drawn by
+# the kit's procedure is 0.265 um larger than its ring box on every side.
+proc well {kind net x1 y1 x2 y2 {hole {}}} {
+    global wells
+    lappend wells [list $kind $net $x1 $y1 $x2 $y2 $hole]
+}
+proc nwell_of_ring {net x1 y1 x2 y2} {
+    well n-well $net [expr {$x1 - 0.265}] [expr {$y1 - 0.265}] [expr {$x2 + 0.265}] [expr {$y2 + 0.265}]
+}
+
+# A vertical track of a net from y1 to y2, on metal 3 unless told
+proc trunk {net y1 y2 {layer m3}} {
     global track track_width
-    vwire m3 $track($net) [expr {min($y1, $y2) - 0.3}] [expr {max($y1, $y2) + 0.3}] $track_width
+    vwire $layer $track($net) [expr {min($y1, $y2) - 0.3}] [expr {max($y1, $y2) + 0.3}] $track_width
 }
 proc highest {buses net} {
     set ys {}
@@ -200,51 +241,176 @@ proc lowest {buses net} {
 # Checks that a unit pattern holds the counts that the netlist needs
 proc count_units {pattern expected} {
     foreach {letter count} $expected {
-        set found [llength [lsearch -all [join $pattern] $letter]]
+        set found [llength [lsearch -all -exact [join $pattern] $letter]]
         if {$found != $count} { error "pattern holds $found units '$letter', not $count" }
     }
 }
 
+# MIM capacitors: the kit's cell brings the bottom plate up to a metal 4 strip on its
+# right edge, so a top plate is led out on the other side. Returns the plate outline.
+proc capacitor {size name x y {flip 0}} {
+    set cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 {*}$size]
+    load nestar_ref
+    place $cell $name $x $y $flip
+    lassign [layer_box $cell mimcap] x1 y1 x2 y2
+    load nestar_ref
+    if {$flip} { lassign [list [expr {-$x2}] [expr {-$x1}]] x1 x2 }
+    return [list [expr {$x + $x1}] [expr {$y + $y1}] [expr {$x + $x2}] [expr {$y + $y2}]]
+}
+
+# A via2 onto a vertical track at x, which is drawn later over all its points
+proc track_point {x y} {
+    global track_points
+    via2 $x $y
+    lappend track_points($x) $y
+}
+proc draw_tracks {} {
+    global track_points track_width
+    foreach x [array names track_points] {
+        set ys $track_points($x)
+        vwire m3 $x [expr {[tcl::mathfunc::min {*}$ys] - 0.3}] [expr {[tcl::mathfunc::max {*}$ys] + 0.3}] $track_width
+    }
+}
+
+# A row of devices with their gate strips on top, placed left to right from x with
+# the bottoms of their outlines at y. An item is {name cell drain gate source}, and a
+# gate equal to the drain makes a diode. Each net of below gets a bus in the channel
+# under the row, in that order going down, and each net of above a bus over the row,
+# going up. A bus runs from its drops to its net's x in tracks, where there is one,
+# and meets a metal 3 track there. Returns the row's box and the bus heights.
+proc device_row {x y items below above {tracks {}}} {
+    global terminal
+    set names {}
+    foreach item $items {
+        lassign $item name cell drain gate source
+        lassign $terminal($cell,outline) x1 y1 x2 y2
+        set x0 [expr {$x - $x1}]
+        place $cell $name $x0 [expr {$y - $y1}]
+        set x [expr {$x0 + $x2 + 0.6}]
+        lappend names $name
+    }
+    set bottom [tcl::mathfunc::min {*}[lmap name $names {lindex [term $name d] 1}]]
+    set top [tcl::mathfunc::max {*}[lmap name $names {lindex [term $name g] 3}]]
+    set lower {}
+    set y_bus [expr {$bottom - 0.65}]
+    foreach net $below {
+        dict set lower $net $y_bus
+        set y_bus [expr {$y_bus - 0.7}]
+    }
+    set y_low [expr {$y_bus + 0.7 - 0.18}]
+    set upper {}
+    set y_bus [expr {$top + 0.65}]
+    foreach net $above {
+        dict set upper $net $y_bus
+        set y_bus [expr {$y_bus + 0.7}]
+    }
+    set y_high [expr {$y_bus - 0.7 + 0.18}]
+
+    set xs_lower {}
+    set xs_upper {}
+    foreach item $items {
+        lassign $item name cell drain gate source
+        foreach {side net} [list d $drain s $source] {
+            drop $name $side [dict get $lower $net]
+            dict lappend xs_lower $net [term_x $name $side]
+        }
+        if {$gate eq $drain} {
+            strap $name d
+        } else {
+            set x_gate [term_x $name g]
+            vwire m1 $x_gate [lindex [term $name g] 1] [expr {[dict get $upper $gate] + 0.18}] 0.26
+            via1 $x_gate [dict get $upper $gate]
+            dict lappend xs_upper $gate $x_gate
+        }
+    }
+    foreach {buses xs} [list $lower $xs_lower $upper $xs_upper] {
+        dict for {net y} $buses {
+            set ends [dict get $xs $net]
+            if {[dict exists $tracks $net]} {
+                lappend ends [dict get $tracks $net]
+                track_point [dict get $tracks $net] $y
+            }
+            bus $y [expr {[tcl::mathfunc::min {*}$ends] - 0.3}] [expr {[tcl::mathfunc::max {*}$ends] + 0.3}]
+        }
+    }
+    set box [list [lindex [term [lindex $names 0] d] 0] $y_low [expr {$x - 0.6}] $y_high]
+    return [list box $box lower $lower upper $upper]
+}
+
 load nestar_ref -silent
 
-# PMOS MIRROR ARRAY
-# Letters: i mirror input (drain pgate), v VE source, r VREF source, c test copy.
-# Each group's mirror drains and cascode sources share one node, as in the schematic.
-# Common centroid about the middle unit, dummies all round. The odd units of v and r
-# sit on either side of the centre.
-set mirror_pattern {
-    {v v r v v v r v v}
-    {v r i v c r i r v}
-    {v v r v v v r v v}
+# FLOORPLAN
+# Mirror array top left over the sink array, the NMOS pair in its deep n-well right of
+# the mirror's tracks with the lvt pairs below it, and the well bias with the start-up
+# on top in a column on the right. The supply-following lines (pgate, pcas, the mirror
+# drains) stay on the mirror side of a vdd shield track. ve and vref leave the mirror
+# on metal 4 over a metal 3 vss plane, and the quiet nets of the core never run beside
+# a supply-following line.
+set sink_origin {1.5 1.5}
+set mirror_origin {2 28.5}
+set mirror_pitch 11.2
+set sink_pitch 8.9
+set pair_pitch 2.0
+set lvt_pitch 6.0
+
+lassign $mirror_origin ax ay
+set mirror_columns 10
+set ring_left $ax
+set x_stack [expr {$ax + 5.6}]
+set x_first_mirror [expr {$x_stack + 11.5}]
+set x_last_mirror [expr {$x_first_mirror + ($mirror_columns - 1) * $mirror_pitch}]
+set ring_right [expr {$x_last_mirror + 5.8}]
+set bus_left [expr {$x_first_mirror - 5.8}]
+
+# Tracks right of the mirror. ve and vref run on metal 4 over the shield plane, the
+# supply-following tracks on metal 3 beside it, then a vdd shield track, then the
+# quiet tracks of the NMOS pair.
+set shield_left [expr {$ring_right + 0.8}]
+set track(ve) [expr {$shield_left + 1.1}]
+set track(vref) [expr {$track(ve) + $track_pitch}]
+set shield_right [expr {$track(vref) + 1.2}]
+set x_track [expr {$shield_right + 0.8}]
+foreach net {sin sve sref scopy icopy pgate pcas vdd_shield vg1 x ve_pair} {
+    set track($net) $x_track
+    set x_track [expr {$x_track + $track_pitch}]
 }
-count_units $mirror_pattern {i 2 v 17 r 7 c 1}
+# Tracks under the deep n-well, from the sink array to the lvt pairs and the well bias
+set x_track [expr {$x_track + 0.5}]
+foreach net {g4 g6 down1 down2 split1 split2} {
+    set track($net) $x_track
+    set x_track [expr {$x_track + $track_pitch}]
+}
+set x_pairs [expr {$x_track + 0.9}]
+
+# PMOS MIRROR ARRAY
+# Letters: i mirror input (drain pgate), v VE source, r VREF source, c test copy,
+# D dummy. Each group's mirror drains and cascode sources share one node, as in the
+# schematic. Point symmetric about the array centre, with dummies all round. The odd
+# units of v and r sit either side of the centre, and c faces a dummy.
+set mirror_pattern {
+    {D v r v v r v v}
+    {v r i v i c v v}
+    {v v D i r i r v}
+    {v v r v v r v D}
+}
+count_units $mirror_pattern {i 4 v 17 r 7 c 1 D 3}
 set mirror_output {i pgate v ve r vref c icopy}
 set mirror_node {i sin v sve r sref c scopy}
-set mirror_pitch 6.2
-set mirror_origin {2 27}
+# Slots of the output channel from the cascode row up. A row draws only the buses of
+# the groups it holds. The vdd buses between the groups keep ve and vref off the
+# supply-following buses, which see vdd rather than a quiet net.
+set mirror_slots {sin sve sref scopy vdd ve vref vdd icopy pgate vdd}
 
 set mirror [device pfet_01v8 $mirror_unit topc 1 botc 0]
 set cascode [device pfet_01v8 $cascode_unit topc 0 botc 1]
-lassign $mirror_origin ax ay
 set rows [llength $mirror_pattern]
-set columns [expr {[llength [lindex $mirror_pattern 0]] + 2}]
-set ring_left $ax
-set x_stack [expr {$ax + 5.6}]
-set x_first [expr {$x_stack + 9.0}]
-set x_last [expr {$x_first + ($columns - 1) * $mirror_pitch}]
-set ring_right [expr {$x_last + 3.3}]
-set bus_left [expr {$x_first - 3.3}]
-set x_track [expr {$ring_right + 1.5}]
-# The quiet nets (ve, vref, vg1) keep a spare track from the nets that follow the
-# supply. A femtofarad from pgate to vref, or from vref to icopy, costs a fraction of
-# a dB of supply rejection (extracted runs at slow_cold).
-foreach net {sin sve sref scopy - ve vref - icopy pgate pcas -} {
-    if {$net ne "-"} { set track($net) $x_track }
-    set x_track [expr {$x_track + $track_pitch}]
-}
 proc mirror_bus {net y} {
-    global track bus_left ring_right mirror_buses
-    if {$net eq "vdd"} { set x2 [expr {$ring_right + 0.2}] } else { set x2 [expr {$track($net) + 0.2}] }
+    global track bus_left ring_right shield_left mirror_buses
+    switch $net {
+        vdd { set x2 [expr {$ring_right + 0.2}] }
+        vdd_tie { set x2 [expr {$shield_left + 0.5}] }
+        default { set x2 [expr {$track($net) + 0.2}] }
+    }
     bus $y $bus_left $x2
     lappend mirror_buses $net $y
 }
@@ -253,6 +419,7 @@ proc mirror_bus {net y} {
 set mirror_buses {}
 set y [expr {$ay + 1.0}]
 for {set row [expr {$rows - 1}]} {$row >= 0} {incr row -1} {
+    set letters [lindex $mirror_pattern $row]
     set y_pcas $y
     mirror_bus pcas $y_pcas
     set y_cascode [expr {$y_pcas + 2.8}]
@@ -260,20 +427,27 @@ for {set row [expr {$rows - 1}]} {$row >= 0} {incr row -1} {
     set y_out [expr {$y_jog + 0.65}]
     # n-tap stripe, tied to the ring, so that no diffusion is far from a tap
     tap_stripe ntap [expr {$y_jog + 0.3}] $bus_left $ring_right
-    foreach net {sin sve sref scopy - ve vref - icopy pgate vdd} {
-        if {$net ne "-"} {
+    set used {vdd ve vref}
+    foreach {letter nets} {i {sin pgate} v sve r sref c {scopy icopy}} {
+        if {$letter in $letters} { lappend used {*}$nets }
+    }
+    set slot 0
+    foreach net $mirror_slots {
+        incr slot
+        if {$net in $used} {
             set y_bus($net) $y_out
-            mirror_bus $net $y_out
+            # the last vdd bus feeds the sources and also ties the vdd shield track
+            mirror_bus [expr {$net eq "vdd" && $slot == [llength $mirror_slots] ? "vdd_tie" : $net}] $y_out
         }
         set y_out [expr {$y_out + $bus_pitch}]
     }
     set y_mirror [expr {$y_bus(vdd) + 0.18 + 0.3 + 2.18}]
     set y_gate_bus [expr {$y_mirror + 2.255 + 0.48}]
-    for {set column 0} {$column < $columns} {incr column} {
-        set x [expr {$x_first + $column * $mirror_pitch}]
+    for {set column 0} {$column < $mirror_columns} {incr column} {
+        set x [expr {$x_first_mirror + $column * $mirror_pitch}]
         set letter D
-        if {$column > 0 && $column < $columns - 1} {
-            set letter [lindex $mirror_pattern $row [expr {$column - 1}]]
+        if {$column > 0 && $column < $mirror_columns - 1} {
+            set letter [lindex $letters [expr {$column - 1}]]
         }
         set upper mp_${row}_$column
         set lower mc_${row}_$column
@@ -307,17 +481,17 @@ for {set row [expr {$rows - 1}]} {$row >= 0} {incr row -1} {
 
 # Top row of dummies over a vdd bus
 set y_bus(vdd) $y
-mirror_bus vdd $y_bus(vdd)
+mirror_bus vdd_tie $y_bus(vdd)
 set y_mirror [expr {$y_bus(vdd) + 0.18 + 0.3 + 2.18}]
-for {set column 0} {$column < $columns} {incr column} {
-    set x [expr {$x_first + $column * $mirror_pitch}]
+for {set column 0} {$column < $mirror_columns} {incr column} {
+    set x [expr {$x_first_mirror + $column * $mirror_pitch}]
     place $mirror mp_top_$column $x $y_mirror
     strap mp_top_$column {d s}
     foreach side {d s} { drop mp_top_$column $side $y_bus(vdd) }
 }
 set mirror_top [expr {$y_mirror + 2.4}]
 
-# CASCODE BIAS STACK AND START-UP REFERENCE
+# CASCODE BIAS STACK
 # Six 1/8 devices in series, drawn as a column left of the array inside its n-well.
 # Every other one is flipped, so that each link is a short run on one side. The gate
 # contact covers half the length, so that the links pass it.
@@ -341,42 +515,24 @@ drop mpb_6 d [expr {$ay + 1.0}]
 lassign [term mpb_1 s] x1 y1 x2 y2
 rect m1 $ring_left $y1 $x2 [expr {$y1 + 0.3}]
 
-# Start-up reference: gate and source on vdd, drain to fire
-set reference [device pfet_01v8_lvt $startup_ref topc 1 botc 0]
-set y_reference [expr {$y_stack + 5 * $stack_pitch + 4.0}]
-place $reference mref $x_stack $y_reference 1
-strap mref s
-lassign [term mref s] x1 y1 x2 y2
-rect m1 $ring_left $y1 $x2 [expr {$y1 + 0.3}]
-# fire leaves on metal 4 over the lowest mirror row, where there is no bus below, to
-# its own track right of the ring. Its wiring to ground weakens the lift that Cfire
-# gives fire during the supply ramp, so fire is kept short in the sink array.
-set y_fire [expr {$y_reference - 2.0}]
-set x_fire_drop [term_x mref d]
-drop mref d $y_fire
-via_stack $x_fire_drop $y_fire {via2 via3}
-set track(fire) [expr {$ring_right + 0.75}]
-
-# N-WELL AND RING
-tap_ring nwell $ring_left [expr {$ay + 0.3}] $ring_right [expr {$mirror_top + 0.8}]
+# N-well and ring
+set mirror_ring [list $ring_left [expr {$ay + 0.3}] $ring_right [expr {$mirror_top + 0.8}]]
+tap_ring nwell {*}$mirror_ring
+nwell_of_ring vdd {*}$mirror_ring
 foreach {net y} $mirror_buses {
-    if {$net eq "vdd"} { via1 $ring_right $y }
+    if {$net in {vdd vdd_tie}} { via1 $ring_right $y }
 }
 
-# TRACKS
-# One m3 track a net right of the array, tied to each of its buses
-foreach net {sin sve sref scopy} {
+# Tracks of the mirror nodes, pgate and pcas, one bus of each row tied to each
+foreach net {sin sve sref scopy icopy pgate pcas} {
     foreach {name y} $mirror_buses {
         if {$name eq $net} { via2 $track($net) $y }
     }
+}
+foreach net {sin sve sref scopy} {
     trunk $net [lowest $mirror_buses $net] [highest $mirror_buses $net]
 }
-foreach net {pgate ve vref icopy pcas} {
-    foreach {name y} $mirror_buses {
-        if {$name eq $net} { via2 $track($net) $y }
-    }
-}
-set mirror_ring [list $ring_left [expr {$ay + 0.3}] $ring_right [expr {$mirror_top + 0.8}]]
+trunk icopy [lowest $mirror_buses icopy] [highest $mirror_buses icopy]
 
 # NMOS SELF-CASCODE PAIR
 # Letters: 3 half of an M3 unit, 2 half of M2. M2 sits at the centroid of M3. The cells
@@ -389,14 +545,9 @@ set pair_pattern {
     {3 3 3 3 3 3 3 3 3 3 3 3 3 3 3 3 3 3 3 3 3 3 3}
 }
 count_units $pair_pattern {3 90 2 2}
-set pair_pitch 2.0
-set dnwell_tie vdd                ;# vdd as the netlist states, or ve
 
 set half_top [device nfet_01v8 $m3_unit topc 1 botc 0]
 set half_bottom [device nfet_01v8 $m3_unit topc 0 botc 1]
-set track(vg1) $x_track
-set track(x) [expr {$track(vg1) + $track_pitch}]
-set track(ve_pair) [expr {$track(x) + $track_pitch}]
 set dx [expr {$track(ve_pair) + 1.6}]
 set dy $ay
 set columns [expr {[llength [lindex $pair_pattern 0]] + 2}]
@@ -443,15 +594,13 @@ set x_line2 [expr {$x_last - $pair_pitch + 0.48}]
 rect m1 $x_line1 [expr {$y_row(0) + 5.005}] $x_line2 [expr {$y_row(0) + 5.235}]
 rect m1 $x_line1 [expr {$y_row(2) + 5.005}] $x_line2 [expr {$y_row(1) - 5.005}]
 rect m1 $x_line1 [expr {$y_row(3) - 5.235}] $x_line2 [expr {$y_row(3) - 5.005}]
-# The ve lines meet on their own track, clear of the mirror's buses, and one m4 link
-# joins it to the mirror's ve track.
 foreach y $ve_line {
     via1 [expr {$x_line1 + 0.3}] $y
     bus $y [expr {$track(ve_pair) - 0.2}] [expr {$x_line1 + 0.4}]
     via2 $track(ve_pair) $y
 }
 
-# Buses, the p-well ring at vg1 and the deep n-well at vdd
+# Buses, the p-well ring at vg1 and the deep n-well
 set pwell_ring [list [expr {$dx + 1.8}] [expr {$dy + 1.8}] [expr {$dnwell_right - 1.8}] [expr {$dnwell_top - 1.8}]]
 foreach row {0 2} {
     foreach {net y} $channel_bus($row) {
@@ -470,45 +619,51 @@ foreach row {1 3} {
     tap_stripe ptap [expr {$y_row($row) + 5.155 + 1.0}] [lindex $pwell_ring 0] [lindex $pwell_ring 2]
 }
 tap_ring dnwell $dx $dy $dnwell_right $dnwell_top
+# The kit's ring is an n-well band 1.43 um wide from 0.4 um outside the deep n-well,
+# and the p-well of the pair is what the band encloses.
+well "deep n-well" $dnwell_tie $dx $dy $dnwell_right $dnwell_top
+set pwell_box [list [expr {$dx + 1.03}] [expr {$dy + 1.03}] [expr {$dnwell_right - 1.03}] [expr {$dnwell_top - 1.03}]]
+well n-well $dnwell_tie [expr {$dx - 0.4}] [expr {$dy - 0.4}] [expr {$dnwell_right + 0.4}] [expr {$dnwell_top + 0.4}] $pwell_box
+well p-well vg1 {*}$pwell_box
+
+# The ve buses cross the left side of the deep n-well's ring, which ties it.
+if {$dnwell_tie eq "ve"} {
+    foreach y $ve_line { via1 [expr {$dx - 0.03}] $y }
+}
 
 # NMOS SINK ARRAY
-# Letters: 1 M1 (drain vg1), 8 M8 (d8), a M10 (g4), b M11 (g6), n Mnb (pcas),
-# s Mnbias (ibias), f Msense (fire), D dummy. Point symmetric about the array centre,
-# with M10 and M11 in the middle. The lower row is offset by half a pitch, so that no
+# Letters: 1 M1 (drain vg1), 8 M8 (d8), a M10 (g4), b M11 (g6), n Mnb (pcas), t and u
+# the tails of the two well bias copies (split1, split2), d and e their sinks under the
+# floor devices (down1, down2), D dummy. Point symmetric about the array centre, with
+# M10 and M11 in the middle. The lower row is offset by half a pitch, so that no
 # diffusion run of one row meets one of the other in the shared channel.
 set sink_pattern {
-    {n 1 8 a 1 1 f}
-    {D 1 1 b 8 1 s}
+    {t d 1 8 1 a 8 1 e u n}
+    {D u e 1 8 b 1 8 1 d t}
 }
-count_units $sink_pattern {1 6 8 2 a 1 b 1 n 1 s 1 f 1}
-set sink_drain {1 vg1 8 d8 a g4 b g6 n pcas s ibias f fire}
-set sink_pitch 8.9
-set sink_origin {1.5 1.5}
+count_units $sink_pattern {1 6 8 4 a 1 b 1 n 1 t 2 u 2 d 2 e 2 D 1}
+set sink_drain {1 vg1 8 d8 a g4 b g6 n pcas t split1 u split2 d down1 e down2}
+# Slots of the channel from the lower row up. pgate and pcas, which follow the supply,
+# are only as long as their own devices need.
+set sink_slots {g4 g6 down1 down2 split1 split2 d8 ve vss pcas pgate}
 
 set sink_top [device nfet_01v8 $sink_unit topc 1 botc 0]
 set sink_bottom [device nfet_01v8 $sink_unit topc 0 botc 1]
 lassign $sink_origin ex ey
 set columns [expr {[llength [lindex $sink_pattern 0]] + 2}]
 set x_first [expr {$ex + 11.0}]
-set x_small_first [expr {$x_first + ($columns - 0.5) * $sink_pitch + 5.0}]
-set sink_right [expr {$x_small_first + 2 * 2.6 + 1.3}]
 set y_sink(1) [expr {$ey + 4.0}]
-set y $y_sink(1)
-# fire swings during start-up and follows the supply afterwards, so it keeps away from
-# pcas and the quiet nets: 10 fF from fire to pcas took the extracted start-up error
-# at fs_cold from 0.5 to 11.6 %.
-set y [expr {$y + 3.155 + 0.65}]
-foreach net {g4 g6 ve d8 ibias fire vss pcas pgate} {
+set y [expr {$y_sink(1) + 3.155 + 0.65}]
+foreach net $sink_slots {
     set y_sink_bus($net) $y
     set y [expr {$y + $bus_pitch}]
 }
 set y_sink(0) [expr {$y - $bus_pitch + 0.65 + 3.155}]
+set x_m8c [expr {$track(pgate) - 2.0}]
+set sink_right [expr {$x_m8c + 2.0}]
 set sink_ring [list [expr {$ex + 0.5}] [expr {$ey + 0.3}] $sink_right [expr {$y_sink(0) + 3.235 + 0.6}]]
-set track(g4) [expr {$sink_right + 1.2}]
-set track(g6) [expr {$track(g4) + $track_pitch}]
-set track(x_low) [expr {$track(g6) + $track_pitch}]
-set track(vref_low) [expr {$track(x_low) + $track_pitch}]
 
+set x_unit {}
 foreach row {0 1} {
     set cell [expr {$row ? $sink_bottom : $sink_top}]
     for {set column 0} {$column < $columns} {incr column} {
@@ -526,8 +681,9 @@ foreach row {0 1} {
         } elseif {$letter eq "1"} {
             strap $name d
         } else {
-            drop $name d $y_sink_bus([dict get $sink_drain $letter])
-            if {$letter eq "f"} { set x_sense [term_x $name d] }
+            set net [dict get $sink_drain $letter]
+            drop $name d $y_sink_bus($net)
+            dict lappend x_unit $net [term_x $name d]
         }
     }
 }
@@ -546,26 +702,15 @@ foreach row {0 1} {
     set y_vg1_line($row) $y_line
 }
 
-# The M8 cascode and the start-up kicks, right of the upper row and past the last
-# diffusion run of the lower one, so that the pgate bus stays short. Everything drops
-# into the channel, the gate by a run over the device between its diffusion strips.
+# The M8 cascode, right of the upper row and past the last diffusion run of the lower
+# one, under the pgate track. Everything drops into the channel, the gate by a run over
+# the device between its diffusion strips.
 set small_m8c [device nfet_01v8 $m8c_unit topc 1 botc 0]
-set small_kick [device nfet_01v8 $kick_unit topc 1 botc 0]
-set x_small $x_small_first
-foreach {name cell drain gate source} {
-    m8c small_m8c pgate ve d8
-    mkick small_kick pgate fire ve
-    mkickc small_kick pcas fire vss
-} {
-    set y_small [expr {$y_sink(0) - 3.155 - [lindex $terminal([set $cell],L) 1]}]
-    place [set $cell] $name $x_small $y_small
-    drop $name d $y_sink_bus($drain)
-    drop $name s $y_sink_bus($source)
-    lassign [term $name g] x1 y1 x2 y2
-    vwire m1 $x_small [expr {$y_sink_bus($gate) - 0.18}] $y2 0.3
-    via1 $x_small $y_sink_bus($gate)
-    set x_small [expr {$x_small + 2.6}]
-}
+set y_m8c [expr {$y_sink(0) - 3.155 - [lindex $terminal($small_m8c,L) 1]}]
+place $small_m8c m8c $x_m8c $y_m8c
+drop m8c d $y_sink_bus(pgate)
+drop m8c s $y_sink_bus(d8)
+gate_drop m8c $y_sink_bus(ve)
 
 # PNP, left of the upper row: emitter down to the ve bus, base and collector to the ring
 set x_pnp [expr {$ex + 1.8}]
@@ -578,39 +723,41 @@ via1 $x_emitter $y_sink_bus(ve)
 foreach x {0.38 1.125} { mcon [expr {$x_pnp + $x}] [expr {$y_pnp + 1.99}] }
 rect m1 [lindex $sink_ring 0] [expr {$y_pnp + 1.85}] [expr {$x_pnp + 1.29}] [expr {$y_pnp + 2.13}]
 
-# Buses and the ring
-foreach net {g4 g6 ve d8 ibias fire vss pcas pgate} {
+# Buses and the ring. The buses that leave the array run right to their tracks.
+set x_sink_end [expr {$sink_right - 0.6}]
+foreach net $sink_slots {
     set x1 [expr {$ex + 1.0}]
-    set x2 [expr {$sink_right - 0.6}]
+    set x2 $x_sink_end
     switch $net {
         vss { set x1 [expr {$ex + 0.3}] }
-        fire { set x1 [expr {$x_sense - 0.3}] }
-        g4 - g6 { set x2 [expr {$track($net) + 0.2}] }
-        pgate { set x1 [expr {$track(pgate) - 0.2}] }
-        ibias { set x2 [expr {$sink_right + 0.8}] }
+        ve { set x2 [expr {$track(ve_pair) + 0.2}] }
+        d8 { set x1 [expr {[tcl::mathfunc::min {*}[dict get $x_unit d8]] - 0.3}]; set x2 [expr {[term_x m8c s] + 0.3}] }
+        pcas { set x1 [expr {[dict get $x_unit pcas] - 0.3}]; set x2 [expr {$track(pcas) + 0.2}] }
+        pgate { set x1 [expr {[term_x m8c d] - 0.3}]; set x2 [expr {$track(pgate) + 0.2}] }
+        default { set x1 [expr {[tcl::mathfunc::min {*}[dict get $x_unit $net]] - 0.3}]; set x2 [expr {$track($net) + 0.2}] }
     }
     bus $y_sink_bus($net) $x1 $x2
 }
 via1 [lindex $sink_ring 0] $y_sink_bus(vss)
-via2 $track(fire) $y_sink_bus(fire)
 tap_ring ptap {*}$sink_ring
 
 # PMOS SELF-CASCODE PAIRS
-# Each pair has its own n-well, tied to its lower source, with a dummy at each end.
-# Letters: 4 M4 (drain g4), 5 M5; 6 M6 (drain g6), 7 M7. Both patterns are common
-# centroid along the row. The pairs sit right of the sink array, the first above.
-set lvt_pitch 6.0
-set x_pairs [expr {$track(vref_low) + 1.4}]
+# Each pair has its own n-well, the well net that its well bias drives, with a dummy at
+# each end. Letters: 4 M4 (drain g4), 5 M5, 6 M6 (drain g6), 7 M7, F the floor device of
+# the pair's well bias, drawn as four units of M4's size in the same well. Every
+# pattern is common centroid along its row. The first pair sits above the second.
 set lvt_pairs [list \
-    first  {4 5 5 4}   [list $x_pairs 12.3] g4 c    {4 {g4 x} 5 {x c}} \
-    second {7 6 7 6 7} [list $x_pairs 2.0]  g6 vref {6 {g6 c} 7 {c vref}}]
+    first  {F 4 5 F 4 5 5 4 F 5 4 F} 13.6 g4 w1 {4 {g4 x} 5 {x c} F {down1 w1}} \
+    second {F 7 6 F 7 F 6 7 F}       2.0  g6 w2 {6 {g6 c} 7 {c vref} F {down2 w2}}]
+count_units [lindex $lvt_pairs 1] {4 4 5 4 F 4}
+count_units [lindex $lvt_pairs 7] {6 2 7 3 F 4}
 set lvt [device pfet_01v8_lvt $lvt_unit topc 1 botc 0]
 
-foreach {pair pattern origin gate well nets} $lvt_pairs {
-    lassign $origin px py
+foreach {pair pattern py gate well nets} $lvt_pairs {
+    set px $x_pairs
     set columns [expr {[llength $pattern] + 2}]
     set x_first [expr {$px + 3.4}]
-    set y_pair [expr {$py + 4.6}]
+    set y_pair [expr {$py + 6.0}]
     set buses [lsort -unique [concat {*}[dict values $nets]]]
     set buses [lsearch -all -inline -not $buses $gate]
     set y [expr {$y_pair - 2.68 - 0.65}]
@@ -618,6 +765,7 @@ foreach {pair pattern origin gate well nets} $lvt_pairs {
         set y_pair_bus($pair,$net) $y
         set y [expr {$y - $bus_pitch}]
     }
+    set x_floor($pair) {}
     for {set column 0} {$column < $columns} {incr column} {
         set name ml_${pair}_$column
         place $lvt $name [expr {$x_first + $column * $lvt_pitch}] $y_pair
@@ -627,46 +775,193 @@ foreach {pair pattern origin gate well nets} $lvt_pairs {
             drop $name s $y_pair_bus($pair,$well)
             continue
         }
-        lassign [dict get $nets [lindex $pattern [expr {$column - 1}]]] drain source
+        set letter [lindex $pattern [expr {$column - 1}]]
+        lassign [dict get $nets $letter] drain source
         if {$drain eq $gate} { strap $name d } else { drop $name d $y_pair_bus($pair,$drain) }
         drop $name s $y_pair_bus($pair,$source)
+        if {$letter eq "F"} { lappend x_floor($pair) [term_x $name d] }
     }
     set x1 [expr {$x_first + $lvt_pitch - 2.48}]
     set x2 [expr {$x_first + ($columns - 2) * $lvt_pitch + 2.48}]
     set y_line [expr {$y_pair + 2.64}]
     hwire m1 $y_line $x1 $x2 0.23
     via1 [expr {$x1 + 0.3}] $y_line
-    bus $y_line [expr {$track($gate) - 0.2}] [expr {$x1 + 0.5}]
-    via2 $track($gate) $y_line
+    # g6 meets its track at the height of its sink bus, below the down1 bus
+    set y_link [expr {$pair eq "second" ? $y_sink_bus(g6) : $y_line}]
+    bus $y_link [expr {$track($gate) - 0.2}] [expr {$x1 + 0.5}]
+    vwire m2 [expr {$x1 + 0.3}] $y_link $y_line 0.36
+    via2 $track($gate) $y_link
+    set y_pair_link($pair) $y_link
     set y_pair_line($pair) $y_line
+    set x_gate_end($pair) $x2
     set pair_ring($pair) [list $px $py [expr {$x_first + ($columns - 1) * $lvt_pitch + 3.4}] [expr {$y_pair + 3.6}]]
     tap_ring nwell {*}$pair_ring($pair)
+    nwell_of_ring $well {*}$pair_ring($pair)
     via1 $px $y_pair_bus($pair,$well)
 }
-set x_c_link [expr {[lindex $pair_ring(second) 2] + 1.2}]
+
+# Pair buses. The quiet nets leave on the right, to the tracks of the well bias.
+set x_well_tracks [expr {[lindex $pair_ring(first) 2] + 1.2}]
+foreach net {w2 c g6 x w1 g4 split1 split2} {
+    set track(well_$net) $x_well_tracks
+    set x_well_tracks [expr {$x_well_tracks + $track_pitch}]
+}
 foreach {pair net x1 x2} [list \
-    first x $track(x_low) [expr {[lindex $pair_ring(first) 2] - 1.0}] \
-    first c [expr {$x_pairs - 0.3}] $x_c_link \
-    second c [expr {$x_pairs + 1.0}] $x_c_link \
-    second vref $track(vref_low) [expr {[lindex $pair_ring(second) 2] - 1.0}]] {
+    first  x     [expr {$x_pairs - 1.0}] $track(well_x) \
+    first  c     $x_pairs      $track(well_c) \
+    first  down1 $track(down1) [lindex $x_floor(first) end] \
+    first  w1    $x_pairs      $track(well_w1) \
+    second c     $x_pairs      $track(well_c) \
+    second down2 $track(down2) [lindex $x_floor(second) end] \
+    second vref  $track(vref)  [expr {[lindex $pair_ring(second) 2] - 1.0}] \
+    second w2    $x_pairs      $track(well_w2)] {
     bus $y_pair_bus($pair,$net) [expr {$x1 - 0.2}] [expr {$x2 + 0.2}]
 }
-
-# CAPACITORS
-# MIM capacitors sit over the arrays, which use only metal 1 and 2 there. The kit's cell
-# brings the bottom plate up to a metal 4 strip on its right edge, so a top plate is led
-# out on the other side, and the cells of a pair are mirrored to face their strips.
-proc capacitor {size name x y {flip 0}} {
-    global placed
-    set cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 {*}$size]
-    load nestar_ref
-    place $cell $name $x $y $flip
-    lassign [layer_box $cell mimcap] x1 y1 x2 y2
-    load nestar_ref
-    if {$flip} { lassign [list [expr {-$x2}] [expr {-$x1}]] x1 x2 }
-    return [list [expr {$x + $x1}] [expr {$y + $y1}] [expr {$x + $x2}] [expr {$y + $y2}]]
+foreach {pair net} {first x first c first w1 second c second w2} {
+    track_point $track(well_$net) $y_pair_bus($pair,$net)
+}
+foreach {pair net} {first down1 second down2} {
+    via2 $track($net) $y_pair_bus($pair,$net)
 }
 
+# x climbs clear of the sink buses before it turns left to its track
+set y_x_link [expr {$y_pair_bus(first,x) + 5.3}]
+set x_x_link [expr {$x_pairs - 1.0}]
+via2 $x_x_link $y_pair_bus(first,x)
+vwire m3 $x_x_link [expr {$y_pair_bus(first,x) - 0.3}] [expr {$y_x_link + 0.3}] $track_width
+via2 $x_x_link $y_x_link
+bus $y_x_link [expr {$track(x) - 0.2}] [expr {$x_x_link + 0.2}]
+via2 $track(x) $y_x_link
+foreach {pair gate} {first g4 second g6} {
+    set y $y_pair_line($pair)
+    via1 [expr {$x_gate_end($pair) - 0.3}] $y
+    bus $y [expr {$x_gate_end($pair) - 0.5}] [expr {$track(well_$gate) + 0.2}]
+    track_point $track(well_$gate) $y
+}
+
+# WELL BIAS
+# Both copies sit in a column right of the lvt pairs: the split pairs at the bottom,
+# next to the quiet nets they sense, then the PMOS rows. The inverters that make
+# fire_on from fire are drawn with the start-up, so that fire stays short. The
+# quiet nets keep to tracks on the left of the column, and the lines that follow the
+# supply (rail, sense, pgate, pcas, fire) to tracks on the right.
+set x_column [expr {$x_well_tracks + 1.0}]
+set track(well_vg1) [expr {$x_column - 1.6}]
+set track(well_ve) [expr {$x_column - 0.8}]
+set narrow [device nfet_01v8 $split_narrow topc 1 botc 0]
+set wide [device nfet_01v8 $split_wide topc 1 botc 0]
+set small_n [device nfet_01v8 $small_unit topc 1 botc 0]
+set small_p [device pfet_01v8 $small_unit topc 1 botc 0]
+set rail_p [device pfet_01v8 $rail_unit topc 1 botc 0]
+set copy_p [device pfet_01v8 $mirror_unit topc 1 botc 0]
+set copy_c [device pfet_01v8 $cascode_unit topc 1 botc 0]
+set x_supply_tracks [expr {$x_column + 50.0}]
+foreach net {rail1 sense1 rail2 sense2 fire_b1 fire_on1 fire_b2 fire_on2 fire pgate pcas vss vdd} {
+    set track(right_$net) $x_supply_tracks
+    set x_supply_tracks [expr {$x_supply_tracks + $track_pitch}]
+}
+proc column_tracks {nets} {
+    global track
+    set tracks {}
+    foreach net $nets {
+        foreach side {well right} {
+            if {[info exists track(${side}_$net)]} { dict set tracks $net $track(${side}_$net) }
+        }
+    }
+    return $tracks
+}
+set column_nets {c g6 w2 x g4 w1 split1 split2 rail1 sense1 rail2 sense2 fire_b1 fire_on1 fire_b2 fire_on2 fire pgate pcas vss vdd}
+
+# A row inside its own tap ring, the ring tied to the given supply track. Returns the
+# row's buses and the top of the ring.
+proc ringed_row {kind supply x y items below above} {
+    global column_nets track
+    set row [device_row [expr {$x + 1.0}] [expr {$y + 1.0 + 0.7 * [llength $below]}] \
+        $items $below $above [column_tracks $column_nets]]
+    lassign [dict get $row box] x1 y1 x2 y2
+    set ring [list $x [expr {$y1 - 0.6}] [expr {$x2 + 1.0}] [expr {$y2 + 0.6}]]
+    tap_ring $kind {*}$ring
+    if {$kind eq "nwell"} { nwell_of_ring $supply {*}$ring }
+    set y_tie [lindex $ring [expr {$kind eq "nwell" ? 3 : 1}]]
+    via1 [lindex $ring 2] $y_tie
+    bus $y_tie [lindex $ring 2] [expr {$track(right_$supply) + 0.2}]
+    track_point $track(right_$supply) $y_tie
+    dict set row ring $ring
+    return $row
+}
+
+set y_column 5.0
+foreach {copy src gate} {2 c g6 1 x g4} {
+    set items [list [list mf_$copy $narrow rail$copy $src split$copy]]
+    foreach k {1 2 3 4} { lappend items [list ms_${copy}_$k $wide sense$copy $gate split$copy] }
+    set row [ringed_row ptap vss $x_column $y_column $items [list split$copy sense$copy rail$copy] [list $src $gate]]
+    set y_column [expr {[lindex [dict get $row ring] 3] + 1.5}]
+}
+foreach {copy well} {2 w2 1 w1} {
+    set items [list \
+        [list mup_$copy $copy_p $well sense$copy rail$copy] \
+        [list mminc_$copy $copy_c $well pcas min$copy] \
+        [list mmin_$copy $copy_p min$copy pgate rail$copy] \
+        [list msensed_$copy $copy_p sense$copy sense$copy rail$copy] \
+        [list mrail_$copy $rail_p rail$copy fire_on$copy vdd]]
+    set row [ringed_row nwell vdd $x_column $y_column $items \
+        [list $well min$copy rail$copy sense$copy vdd] [list sense$copy pgate pcas fire_on$copy]]
+    set y_column [expr {[lindex [dict get $row ring] 3] + 1.8}]
+}
+set y_well_top $y_column
+
+# START-UP
+# At the top of the well bias column, with the inverters of both well bias copies,
+# and room for a start-up three times its size. ve and vg1 come in on the left.
+# fire has a short track of its own on the left, and Cfire sits left of it. Every
+# femtofarad from fire to ground, or to an inverter output that falls as fire
+# rises, takes from the lift that Cfire gives fire on the supply ramp: with fire
+# running through the well bias column (26 fF to vss, 7 fF to fire_b) the start-up
+# did not release at slow_cold.
+set track(right_fire) [expr {$x_column + 1.0}]
+set x_startup [expr {$x_column + 2.5}]
+set y_startup $y_well_top
+lappend column_nets ve vg1
+set sense_n [device nfet_01v8 $sink_unit topc 1 botc 0]
+set items [list \
+    [list msense $sense_n fire vg1 vss] \
+    [list mkick $small_n pgate fire ve] \
+    [list mkickc $small_n pcas fire vss]]
+foreach copy {1 2} {
+    lappend items [list minv1n_$copy $small_n fire_b$copy fire vss]
+    lappend items [list minv2n_$copy $small_n fire_on$copy fire_b$copy vss]
+}
+set row [ringed_row ptap vss $x_startup $y_startup $items \
+    {fire ve vss pcas pgate fire_b1 fire_b2 fire_on1 fire_on2} {fire vg1 fire_b1 fire_b2}]
+set startup_ring [dict get $row ring]
+if {abs([dict get $row upper vg1] - ($dnwell_top + 2.0 + $bus_pitch)) < $bus_pitch} {
+    error "the vg1 bus of the start-up meets the ve line"
+}
+
+set reference [device pfet_01v8_lvt $startup_ref topc 1 botc 0]
+set items [list [list mref $reference fire vdd vdd]]
+foreach copy {1 2} {
+    lappend items [list minv1p_$copy $small_p fire_b$copy fire vdd]
+    lappend items [list minv2p_$copy $small_p fire_on$copy fire_b$copy vdd]
+}
+set row [ringed_row nwell vdd $x_startup [expr {[lindex $startup_ring 3] + 1.8}] $items \
+    {fire vdd fire_b1 fire_b2 fire_on1 fire_on2} {fire vdd fire_b1 fire_b2}]
+set reference_ring [dict get $row ring]
+
+# Cfire: bottom plate over to the fire track on metal 4, top plate up to the vdd line
+set y_cfire [expr {([lindex $reference_ring 1] + [lindex $reference_ring 3]) / 2.0}]
+set fire_plate [capacitor $cap_fire cfire [expr {$x_column - 7.0}] $y_cfire]
+lassign $fire_plate x1 y1 x2 y2
+hwire m4 $y_cfire [expr {$x2 + 1.3}] [expr {$track(right_fire) + 0.3}] 0.6
+via3 $track(right_fire) $y_cfire
+track_point $track(right_fire) $y_cfire
+set x_vdd_tab [expr {$x1 - 2.5}]
+hwire m4 [expr {$y2 - 1.0}] [expr {$x_vdd_tab - 0.3}] [expr {$x1 + 1.0}] 0.6
+set y_vdd_line [lindex $mirror_ring 3]
+vwire m4 $x_vdd_tab [expr {$y2 - 1.3}] [expr {$y_vdd_line + 0.3}] 0.6
+via_stack $x_vdd_tab $y_vdd_line {via2 via3}
+
+# CAPACITORS
 # VE and VG1 over the sink array, bottom plates joined over the vss bus between them
 set y_caps [expr {([lindex $sink_ring 1] + [lindex $sink_ring 3]) / 2.0}]
 set ve_plate [capacitor $cap_ve cve 16.5 $y_caps]
@@ -676,114 +971,144 @@ hwire m3 $y_sink_bus(vss) [expr {$x_gap - 1.2}] [expr {$x_gap + 1.2}] 1.0
 via2 $x_gap $y_sink_bus(vss)
 hwire m4 $y_sink_bus(ve) 2.5 [expr {[lindex $ve_plate 0] + 1.0}] 0.6
 via_stack 2.8 $y_sink_bus(ve) {via2 via3}
-hwire m4 $y_caps [expr {[lindex $vg1_plate 2] - 1.0}] [expr {$track(vg1) + 0.3}] 0.6
-via3 $track(vg1) $y_caps
+set x_vg1_tab [expr {[lindex $vg1_plate 2] + 3.0}]
+hwire m4 [expr {$y_vg1_line(0) - 2.0}] [expr {[lindex $vg1_plate 2] - 1.0}] [expr {$x_vg1_tab + 0.3}] 0.6
+vwire m4 $x_vg1_tab [expr {$y_vg1_line(0) - 2.3}] $y_vg1_line(0) 0.6
+via_stack $x_vg1_tab $y_vg1_line(0)
 
-# g4 and g6 over the lvt pairs, bottom plates joined and led to the sink ring
+# g4 and g6 over the lvt pairs, each top plate dropped onto its gate line outside the
+# plate, the bottom plates joined and led down to the vss line under the pairs
 set y_gcaps 11.0
 set x_g4 [expr {$x_pairs + 11.0}]
 set g4_plate [capacitor $cap_g4 cg4 $x_g4 $y_gcaps]
 set g6_plate [capacitor $cap_g6 cg6 [expr {$x_g4 + 18.5}] $y_gcaps 1]
-hwire m4 $y_gcaps [expr {$track(g4) - 0.3}] [expr {[lindex $g4_plate 0] + 1.0}] 0.6
-via3 $track(g4) $y_gcaps
-set x_g6_tab [expr {[lindex $g6_plate 2] - 3.0}]
-vwire m4 $x_g6_tab 0.6 [expr {[lindex $g6_plate 1] + 1.0}] 0.6
-hwire m4 0.9 [expr {$track(g6) - 0.3}] [expr {$x_g6_tab + 0.3}] 0.6
-via3 $track(g6) 0.9
+set x_g4_tab [expr {$x_pairs + 1.5}]
+hwire m4 [lindex $g4_plate 3] [expr {$x_g4_tab - 0.3}] [expr {[lindex $g4_plate 0] + 1.0}] 0.6
+vwire m4 $x_g4_tab [expr {[lindex $g4_plate 3] - 0.3}] [expr {$y_pair_line(first) + 0.3}] 0.6
+via_stack $x_g4_tab $y_pair_line(first) {via2 via3}
+set x_g6_tab [expr {[lindex $g6_plate 2] + 4.0}]
+hwire m4 $y_pair_line(second) [expr {[lindex $g6_plate 2] - 1.0}] [expr {$x_g6_tab + 0.3}] 0.6
+via_stack $x_g6_tab $y_pair_line(second)
+set y_vss_line 0.8
 set x_gap [expr {$x_g4 + 9.25}]
-hwire m4 [expr {$y_gcaps + 6.0}] [expr {$x_gap - 1.2}] [expr {$x_gap + 1.2}] 0.6
-vwire m4 $x_gap [expr {$y_gcaps + 5.7}] 21.1 0.6
-hwire m4 20.8 [lindex $sink_ring 2] [expr {$x_gap + 0.3}] 0.6
-via_stack [lindex $sink_ring 2] 20.8
+hwire m4 $y_gcaps [expr {$x_gap - 1.2}] [expr {$x_gap + 1.2}] 0.6
+vwire m4 $x_gap [expr {$y_vss_line - 0.3}] [expr {$y_gcaps + 0.3}] 0.6
+via_stack $x_gap $y_vss_line {via2 via3}
 
-# fire over the start-up reference, clear of the pcas lines of the stack below it:
-# bottom plate to the fire track, top plate to the ring
-set y_cfire [expr {$y_reference + 2.5}]
-set fire_plate [capacitor $cap_fire cfire $x_stack $y_cfire]
-vwire m3 $x_fire_drop [expr {$y_fire - 0.3}] [expr {[lindex $fire_plate 1] + 0.5}] 0.6
-hwire m4 [expr {$y_cfire + 1.5}] $ring_left [expr {[lindex $fire_plate 0] + 1.0}] 0.6
-via_stack $ring_left [expr {$y_cfire + 1.5}]
+# LINKS
+# vss line under the pairs from the sink ring to the column, vdd line over the mirror
+set x_vss_drop [expr {[lindex $sink_ring 2] - 1.0}]
+vwire m1 $x_vss_drop [expr {$y_vss_line - 0.2}] [lindex $sink_ring 1] 0.4
+via1 $x_vss_drop $y_vss_line
+bus $y_vss_line [expr {$x_vss_drop - 0.2}] [expr {$track(right_vss) + 0.2}]
+track_point $track(right_vss) $y_vss_line
+via1 [expr {[lindex $mirror_ring 2] - 1.0}] $y_vdd_line
+bus $y_vdd_line [expr {[lindex $mirror_ring 2] - 1.2}] [expr {$track(right_vdd) + 0.2}]
+track_point $track(right_vdd) $y_vdd_line
 
-# TRACKS AND LINKS
-# Vertical m3 from the lowest to the highest point of each net, and two m4 links over
-# to the pairs.
-set d_buses [concat $channel_bus(0) $channel_bus(2)]
-foreach net {pgate ve pcas} {
+# Sink buses onto their tracks
+foreach net {g4 g6 down1 down2 split1 split2 pcas pgate} {
     via2 $track($net) $y_sink_bus($net)
-    trunk $net $y_sink_bus($net) [highest $mirror_buses $net]
 }
-set y_ve_link [expr {[lindex $ve_line 0] + 1.0}]
-trunk ve $y_sink_bus(ve) $y_ve_link
-trunk ve_pair [lindex $ve_line end] $y_ve_link
-hwire m4 $y_ve_link [expr {$track(ve) - 0.3}] [expr {$track(ve_pair) + 0.3}] 0.6
-via3 $track(ve) $y_ve_link
-via3 $track(ve_pair) $y_ve_link
-trunk fire $y_sink_bus(fire) $y_fire
-hwire m4 $y_fire [expr {$x_fire_drop - 0.3}] [expr {$track(fire) + 0.3}] 0.6
-via3 $track(fire) $y_fire
-trunk icopy [lowest $mirror_buses icopy] [highest $mirror_buses icopy]
-trunk vref 25.3 [highest $mirror_buses vref]
-trunk vg1 $y_vg1_line(1) [highest $d_buses vg1]
-trunk x 24.4 [highest $d_buses x]
-set track(c) $x_c_link
-foreach {net points} [list \
-    g4 [list $y_gcaps $y_sink_bus(g4) $y_pair_line(first)] \
-    g6 [list 0.9 $y_sink_bus(g6) $y_pair_line(second)] \
-    x_low [list $y_pair_bus(first,x) 24.4] \
-    vref_low [list $y_pair_bus(second,vref) 25.3] \
-    c [list $y_pair_bus(first,c) $y_pair_bus(second,c)]] {
-    trunk $net [tcl::mathfunc::min {*}$points] [tcl::mathfunc::max {*}$points]
-}
-foreach {net y} [list g4 $y_sink_bus(g4) g6 $y_sink_bus(g6) x_low $y_pair_bus(first,x) \
-        vref_low $y_pair_bus(second,vref) c $y_pair_bus(first,c) c $y_pair_bus(second,c)] {
-    via2 $track($net) $y
-}
-foreach {from to y} {x x_low 24.4 vref vref_low 25.3} {
-    hwire m4 $y [expr {$track($from) - 0.3}] [expr {$track($to) + 0.3}] 0.6
-    via3 $track($from) $y
-    via3 $track($to) $y
+via2 $track(ve_pair) $y_sink_bus(ve)
+trunk g4 $y_sink_bus(g4) $y_pair_line(first)
+trunk g6 $y_sink_bus(g6) $y_pair_link(second)
+trunk down1 $y_sink_bus(down1) $y_pair_bus(first,down1)
+trunk down2 $y_sink_bus(down2) $y_pair_bus(second,down2)
+
+# split lines from the tails up into the gap under the deep n-well, then right
+set y_split [expr {$dy - 2.6}]
+foreach net {split1 split2} {
+    trunk $net $y_sink_bus($net) $y_split
+    bus $y_split [expr {$track($net) - 0.2}] [expr {$track(well_$net) + 0.2}]
+    via2 $track($net) $y_split
+    track_point $track(well_$net) $y_split
+    set y_split [expr {$y_split + $bus_pitch}]
 }
 
-# Deep n-well tie
-if {$dnwell_tie eq "vdd"} {
-    rect m1 $ring_right [expr {$dnwell_top - 3.0}] $dx [expr {$dnwell_top - 2.4}]
-} else {
-    foreach y $ve_line { via1 [expr {$dx - 0.03}] $y }
+# ve and vref come down from the mirror on metal 4 over a vss plane on metal 3, which
+# shields them from every bus of the mirror and of the sinks that they pass. Tied
+# to vdd, the plane put 57 to 64 fF between the supply and each of them.
+set shield_bottom [expr {$y_sink_bus(g4) - 0.8}]
+set shield_top [expr {[highest $mirror_buses vdd_tie] + 0.6}]
+rect m3 $shield_left $shield_bottom $shield_right $shield_top
+set holes [list ve $y_sink_bus(ve)]
+foreach {net y} $mirror_buses {
+    if {$net in {ve vref}} { lappend holes $net $y }
 }
+foreach {net y} $holes {
+    unpaint m3 [expr {$track($net) - 0.75}] [expr {$y - 0.75}] [expr {$track($net) + 0.75}] [expr {$y + 0.75}]
+}
+foreach {net y} $holes { via_stack $track($net) $y {via2 via3} }
+via2 [expr {$shield_right - 0.3}] $y_sink_bus(vss)
+trunk ve $y_sink_bus(ve) [highest $mirror_buses ve] m4
+via_stack $track(vref) $y_pair_bus(second,vref) {via2 via3}
+trunk vref $y_pair_bus(second,vref) [highest $mirror_buses vref] m4
+
+# vg1, x and the pair's ve on the right of the vdd shield track. vg1 and ve go on over
+# the deep n-well to the start-up, clear of the supply-following lines above them.
+set y_quiet [expr {$dnwell_top + 2.0}]
+trunk vg1 $y_vg1_line(1) $y_quiet
+bus $y_quiet [expr {$track(vg1) - 0.2}] [expr {$track(well_vg1) + 0.2}]
+via2 $track(vg1) $y_quiet
+track_point $track(well_vg1) $y_quiet
+trunk x $y_x_link [highest [concat $channel_bus(0) $channel_bus(2)] x]
+trunk ve_pair $y_sink_bus(ve) [expr {$y_quiet + $bus_pitch}]
+bus [expr {$y_quiet + $bus_pitch}] [expr {$track(ve_pair) - 0.2}] [expr {$track(well_ve) + 0.2}]
+via2 $track(ve_pair) [expr {$y_quiet + $bus_pitch}]
+track_point $track(well_ve) [expr {$y_quiet + $bus_pitch}]
+
+# pgate and pcas leave the top of the mirror's tracks for the right column
+set y_supply [expr {[highest $mirror_buses pgate] + 2.0}]
+foreach net {pgate pcas} {
+    trunk $net $y_sink_bus($net) $y_supply
+    bus $y_supply [expr {$track($net) - 0.2}] [expr {$track(right_$net) + 0.2}]
+    via2 $track($net) $y_supply
+    track_point $track(right_$net) $y_supply
+    set y_supply [expr {$y_supply + $bus_pitch}]
+}
+trunk vdd_shield [lowest $mirror_buses pcas] [highest $mirror_buses vdd_tie]
+foreach {net y} $mirror_buses {
+    if {$net eq "vdd_tie"} {
+        bus $y [expr {$shield_left + 0.3}] [expr {$track(vdd_shield) + 0.2}]
+        via2 $track(vdd_shield) $y
+    }
+}
+draw_tracks
 
 # PORTS
 # Labels on metal in this cell, in the order of the schematic's ports
-set y_gap 26.2
-pin vdd m1 [expr {$ring_left + 10}] [expr {$mirror_top + 0.655}] [expr {$ring_left + 12}] [expr {$mirror_top + 0.945}] 1
-pin vss m1 [expr {[lindex $sink_ring 0] + 10}] [expr {[lindex $sink_ring 1] - 0.145}] [expr {[lindex $sink_ring 0] + 12}] [expr {[lindex $sink_ring 1] + 0.145}] 1
-foreach net {vref ve vg1} {
-    pin $net m3 [expr {$track($net) - 0.2}] [expr {$y_gap - 0.3}] [expr {$track($net) + 0.2}] [expr {$y_gap + 0.3}] 1
+proc port_on {net layer x y} {
+    pin $net $layer [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}] 1
 }
-set y_icopy [lowest $mirror_buses icopy]
-pin icopy m3 [expr {$track(icopy) - 0.2}] [expr {$y_icopy - 0.3}] [expr {$track(icopy) + 0.2}] [expr {$y_icopy + 0.3}] 1
-set x_ibias [expr {[lindex $sink_ring 2] + 0.5}]
-pin ibias m2 [expr {$x_ibias - 0.2}] [expr {$y_sink_bus(ibias) - 0.18}] [expr {$x_ibias + 0.2}] [expr {$y_sink_bus(ibias) + 0.18}] 1
+port_on vdd m1 [expr {[lindex $mirror_ring 0] + 10.0}] [lindex $mirror_ring 3]
+port_on vss m1 [expr {[lindex $sink_ring 0] + 10.0}] [lindex $sink_ring 1]
+port_on vref m4 $track(vref) 26.0
+port_on ve m4 $track(ve) 26.0
+port_on vg1 m3 $track(vg1) 26.0
+port_on icopy m3 $track(icopy) [lowest $mirror_buses icopy]
 
 # OUTPUT
-# The GDS, and the well junctions that a schematic with the kit's well diodes needs
-# (Magic gives them only as capacitance), in um2 and um.
 load nestar_ref
 select top cell
 lassign [lmap v [box values] {um $v}] x1 y1 x2 y2
 puts [format "nestar_ref: %.2f x %.2f um, %.0f um2" [expr {$x2 - $x1}] [expr {$y2 - $y1}] [expr {($x2 - $x1) * ($y2 - $y1)}]]
-set wells [open nestar_ref_wells.txt w]
-proc junction {channel name x1 y1 x2 y2} {
-    puts $channel [format "%-28s area %.2f perimeter %.2f" $name \
-        [expr {($x2 - $x1) * ($y2 - $y1)}] [expr {2 * ($x2 - $x1 + $y2 - $y1)}]]
+
+# Well junctions, which Magic extracts only as capacitance: area in um2 and outer
+# perimeter in um of each well, with the net it sits on. The n-well band around the
+# deep n-well is listed without the p-well that it encloses.
+set listing [open nestar_ref_wells.txt w]
+puts $listing [format "%-12s %-6s %10s %10s" well net area_um2 perimeter_um]
+foreach entry $wells {
+    lassign $entry kind net x1 y1 x2 y2 hole
+    set area [expr {($x2 - $x1) * ($y2 - $y1)}]
+    if {$hole ne ""} {
+        lassign $hole a1 b1 a2 b2
+        set area [expr {$area - ($a2 - $a1) * ($b2 - $b1)}]
+    }
+    puts $listing [format "%-12s %-6s %10.2f %10.2f" [string map {" " _} $kind] $net \
+        $area [expr {2.0 * ($x2 - $x1 + $y2 - $y1)}]]
 }
-junction $wells "p-well vg1 to deep n-well" {*}[list [expr {$dx + 1.03}] [expr {$dy + 1.03}] [expr {$dnwell_right - 1.03}] [expr {$dnwell_top - 1.03}]]
-junction $wells "deep n-well $dnwell_tie to substrate" [expr {$dx - 0.4}] [expr {$dy - 0.4}] [expr {$dnwell_right + 0.4}] [expr {$dnwell_top + 0.4}]
-foreach {pair net} {first c second vref} {
-    lassign $pair_ring($pair) x1 y1 x2 y2
-    junction $wells "n-well $net to substrate" [expr {$x1 - 0.265}] [expr {$y1 - 0.265}] [expr {$x2 + 0.265}] [expr {$y2 + 0.265}]
-}
-lassign $mirror_ring x1 y1 x2 y2
-junction $wells "n-well vdd to substrate" [expr {$x1 - 0.265}] [expr {$y1 - 0.265}] [expr {$x2 + 0.265}] [expr {$y2 + 0.265}]
-close $wells
+close $listing
 gds write nestar_ref.gds
 quit -noprompt
