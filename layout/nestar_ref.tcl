@@ -280,6 +280,7 @@ proc draw_tracks {} {
 # and meets a metal 3 track there. Returns the row's box and the bus heights.
 proc device_row {x y items below above {tracks {}}} {
     global terminal
+    set x_left $x
     set names {}
     foreach item $items {
         lassign $item name cell drain gate source
@@ -325,7 +326,9 @@ proc device_row {x y items below above {tracks {}}} {
     }
     foreach {buses xs} [list $lower $xs_lower $upper $xs_upper] {
         dict for {net y} $buses {
-            set ends [dict get $xs $net]
+            # a net with no drops is a shield along the whole row
+            set ends [list $x_left [expr {$x - 0.6}]]
+            if {[dict exists $xs $net]} { set ends [dict get $xs $net] }
             if {[dict exists $tracks $net]} {
                 lappend ends [dict get $tracks $net]
                 track_point [dict get $tracks $net] $y
@@ -343,7 +346,7 @@ load nestar_ref -silent
 # Mirror array top left over the sink array, the NMOS pair in its deep n-well right of
 # the mirror's tracks with the lvt pairs below it, and the well bias with the start-up
 # on top in a column on the right. The supply-following lines (pgate, pcas, the mirror
-# drains) stay on the mirror side of a vdd shield track. ve and vref leave the mirror
+# drains) stay on the mirror side of a vss shield track. ve and vref leave the mirror
 # on metal 4 over a metal 3 vss plane, and the quiet nets of the core never run beside
 # a supply-following line.
 set sink_origin {1.5 1.5}
@@ -363,14 +366,14 @@ set ring_right [expr {$x_last_mirror + 5.8}]
 set bus_left [expr {$x_first_mirror - 5.8}]
 
 # Tracks right of the mirror. ve and vref run on metal 4 over the shield plane, the
-# supply-following tracks on metal 3 beside it, then a vdd shield track, then the
+# supply-following tracks on metal 3 beside it, then a vss shield track, then the
 # quiet tracks of the NMOS pair.
 set shield_left [expr {$ring_right + 0.8}]
 set track(ve) [expr {$shield_left + 1.1}]
 set track(vref) [expr {$track(ve) + $track_pitch}]
 set shield_right [expr {$track(vref) + 1.2}]
 set x_track [expr {$shield_right + 0.8}]
-foreach net {sin sve sref scopy icopy pgate pcas vdd_shield vg1 x ve_pair} {
+foreach net {sin sve sref scopy icopy pgate pcas vss_shield vg1 x ve_pair} {
     set track($net) $x_track
     set x_track [expr {$x_track + $track_pitch}]
 }
@@ -397,9 +400,10 @@ count_units $mirror_pattern {i 4 v 17 r 7 c 1 D 3}
 set mirror_output {i pgate v ve r vref c icopy}
 set mirror_node {i sin v sve r sref c scopy}
 # Slots of the output channel from the cascode row up. A row draws only the buses of
-# the groups it holds. The vdd buses between the groups keep ve and vref off the
-# supply-following buses, which see vdd rather than a quiet net.
-set mirror_slots {sin sve sref scopy vdd ve vref vdd icopy pgate vdd}
+# the groups it holds. The vss buses between the groups keep ve and vref off the
+# supply-following buses. As vdd buses they put about 50 fF between the supply and
+# each of ve and vref.
+set mirror_slots {sin sve sref scopy vss ve vref vss icopy pgate vdd}
 
 set mirror [device pfet_01v8 $mirror_unit topc 1 botc 0]
 set cascode [device pfet_01v8 $cascode_unit topc 0 botc 1]
@@ -407,11 +411,12 @@ set rows [llength $mirror_pattern]
 proc mirror_bus {net y} {
     global track bus_left ring_right shield_left mirror_buses
     switch $net {
-        vdd { set x2 [expr {$ring_right + 0.2}] }
-        vdd_tie { set x2 [expr {$shield_left + 0.5}] }
+        vdd - vdd_tie { set x2 [expr {$ring_right + 0.2}] }
+        vss { set x2 [expr {$shield_left + 0.7}] }
         default { set x2 [expr {$track($net) + 0.2}] }
     }
     bus $y $bus_left $x2
+    if {$net eq "vss"} { via2 [expr {$shield_left + 0.4}] $y }
     lappend mirror_buses $net $y
 }
 
@@ -427,7 +432,7 @@ for {set row [expr {$rows - 1}]} {$row >= 0} {incr row -1} {
     set y_out [expr {$y_jog + 0.65}]
     # n-tap stripe, tied to the ring, so that no diffusion is far from a tap
     tap_stripe ntap [expr {$y_jog + 0.3}] $bus_left $ring_right
-    set used {vdd ve vref}
+    set used {vdd vss ve vref}
     foreach {letter nets} {i {sin pgate} v sve r sref c {scopy icopy}} {
         if {$letter in $letters} { lappend used {*}$nets }
     }
@@ -436,7 +441,7 @@ for {set row [expr {$rows - 1}]} {$row >= 0} {incr row -1} {
         incr slot
         if {$net in $used} {
             set y_bus($net) $y_out
-            # the last vdd bus feeds the sources and also ties the vdd shield track
+            # the last vdd bus feeds the sources
             mirror_bus [expr {$net eq "vdd" && $slot == [llength $mirror_slots] ? "vdd_tie" : $net}] $y_out
         }
         set y_out [expr {$y_out + $bus_pitch}]
@@ -932,7 +937,7 @@ foreach copy {1 2} {
     lappend items [list minv2n_$copy $small_n fire_on$copy fire_b$copy vss]
 }
 set row [ringed_row ptap vss $x_startup $y_startup $items \
-    {fire ve vss pcas pgate fire_b1 fire_b2 fire_on1 fire_on2} {fire vg1 fire_b1 fire_b2}]
+    {fire ve vss pcas pgate fire_b1 fire_b2 fire_on1 fire_on2} {fire vg1 vss fire_b1 fire_b2}]
 set startup_ring [dict get $row ring]
 if {abs([dict get $row upper vg1] - ($dnwell_top + 2.0 + $bus_pitch)) < $bus_pitch} {
     error "the vg1 bus of the start-up meets the ve line"
@@ -1045,7 +1050,7 @@ trunk ve $y_sink_bus(ve) [highest $mirror_buses ve] m4
 via_stack $track(vref) $y_pair_bus(second,vref) {via2 via3}
 trunk vref $y_pair_bus(second,vref) [highest $mirror_buses vref] m4
 
-# vg1, x and the pair's ve on the right of the vdd shield track. vg1 and ve go on over
+# vg1, x and the pair's ve on the right of the vss shield track. vg1 and ve go on over
 # the deep n-well to the start-up, clear of the supply-following lines above them.
 set y_quiet [expr {$dnwell_top + 2.0}]
 trunk vg1 $y_vg1_line(1) $y_quiet
@@ -1067,13 +1072,9 @@ foreach net {pgate pcas} {
     track_point $track(right_$net) $y_supply
     set y_supply [expr {$y_supply + $bus_pitch}]
 }
-trunk vdd_shield [lowest $mirror_buses pcas] [highest $mirror_buses vdd_tie]
-foreach {net y} $mirror_buses {
-    if {$net eq "vdd_tie"} {
-        bus $y [expr {$shield_left + 0.3}] [expr {$track(vdd_shield) + 0.2}]
-        via2 $track(vdd_shield) $y
-    }
-}
+bus $y_sink_bus(vss) [expr {$x_sink_end - 0.3}] [expr {$track(vss_shield) + 0.2}]
+via2 $track(vss_shield) $y_sink_bus(vss)
+trunk vss_shield $y_sink_bus(vss) [highest $mirror_buses pgate]
 draw_tracks
 
 # PORTS
