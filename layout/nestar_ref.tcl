@@ -17,7 +17,7 @@ set cap_ve        {w 22 l 22}     ;# MIM, over the sink array
 set cap_vg1       {w 22 l 22}
 set cap_g4        {w 15 l 15}     ;# MIM, over the lvt pairs
 set cap_g6        {w 15 l 15}
-set cap_fire      {w 5 l 5}       ;# MIM, over the start-up reference
+set cap_fire      {w 6 l 6}       ;# MIM, over the start-up
 
 # Routing grid
 set bus_width   0.36      ;# m2 bus, as tall as a via1 landing
@@ -218,6 +218,10 @@ proc well {kind net x1 y1 x2 y2 {hole {}}} {
     global wells
     lappend wells [list $kind $net $x1 $y1 $x2 $y2 $hole]
 }
+proc grow {box d} {
+    lassign $box x1 y1 x2 y2
+    list [expr {$x1 - $d}] [expr {$y1 - $d}] [expr {$x2 + $d}] [expr {$y2 + $d}]
+}
 proc nwell_of_ring {net x1 y1 x2 y2} {
     well n-well $net [expr {$x1 - 0.265}] [expr {$y1 - 0.265}] [expr {$x2 + 0.265}] [expr {$y2 + 0.265}]
 }
@@ -274,15 +278,32 @@ proc draw_tracks {} {
 
 # A row of devices with their gate strips on top, placed left to right from x with
 # the bottoms of their outlines at y. An item is {name cell drain gate source}, and a
-# gate equal to the drain makes a diode. Each net of below gets a bus in the channel
-# under the row, in that order going down, and each net of above a bus over the row,
-# going up. A bus runs from its drops to its net's x in tracks, where there is one,
-# and meets a metal 3 track there. Returns the row's box and the bus heights.
+# gate equal to the drain makes a diode. An item {segment KIND GAP} starts a new
+# well segment GAP um further on (2.5 unless given). The diffusion nets get buses in the channel under the
+# row and the gate nets in the channel over it. A bus runs from its drops to its
+# net's x in tracks, where there is one, and meets a metal 3 track there. A net with
+# no drops is a shield along the whole row. Buses are packed into slots from the row
+# outward in the order given, several to a slot where they do not overlap, and a
+# "|" in the order starts the nets after it beyond every slot used so far. Returns
+# the row's box, its segments and the bus heights.
 proc device_row {x y items below above {tracks {}}} {
-    global terminal
+    global terminal track
     set x_left $x
     set names {}
+    set segments {}
+    set kind ""
     foreach item $items {
+        if {[lindex $item 0] eq "segment"} {
+            lassign $item marker next gap
+            if {$gap eq ""} { set gap 2.5 }
+            if {$kind ne ""} {
+                lappend segments [list $kind $x_segment [expr {$x - 0.6}]]
+                set x [expr {$x + $gap}]
+            }
+            set kind $next
+            set x_segment $x
+            continue
+        }
         lassign $item name cell drain gate source
         lassign $terminal($cell,outline) x1 y1 x2 y2
         set x0 [expr {$x - $x1}]
@@ -290,54 +311,112 @@ proc device_row {x y items below above {tracks {}}} {
         set x [expr {$x0 + $x2 + 0.6}]
         lappend names $name
     }
+    set x_right [expr {$x - 0.6}]
+    if {$kind ne ""} { lappend segments [list $kind $x_segment $x_right] }
     set bottom [tcl::mathfunc::min {*}[lmap name $names {lindex [term $name d] 1}]]
     set top [tcl::mathfunc::max {*}[lmap name $names {lindex [term $name g] 3}]]
-    set lower {}
-    set y_bus [expr {$bottom - 0.65}]
-    foreach net $below {
-        dict set lower $net $y_bus
-        set y_bus [expr {$y_bus - 0.7}]
-    }
-    set y_low [expr {$y_bus + 0.7 - 0.18}]
-    set upper {}
-    set y_bus [expr {$top + 0.65}]
-    foreach net $above {
-        dict set upper $net $y_bus
-        set y_bus [expr {$y_bus + 0.7}]
-    }
-    set y_high [expr {$y_bus - 0.7 + 0.18}]
 
+    # drop positions of every net
     set xs_lower {}
     set xs_upper {}
     foreach item $items {
+        if {[lindex $item 0] eq "segment"} continue
         lassign $item name cell drain gate source
-        foreach {side net} [list d $drain s $source] {
-            drop $name $side [dict get $lower $net]
-            dict lappend xs_lower $net [term_x $name $side]
+        dict lappend xs_lower $drain [term_x $name d]
+        dict lappend xs_lower $source [term_x $name s]
+        if {$gate ne $drain} { dict lappend xs_upper $gate [term_x $name g] }
+    }
+
+    # A net with buses both under and over the row, and no track, is joined by a
+    # metal 3 jumper across the row, clear of every track.
+    set taken [lmap name [array names track] {set track($name)}]
+    set jumpers {}
+    dict for {net xs} $xs_upper {
+        if {![dict exists $xs_lower $net] || [dict exists $tracks $net]} continue
+        set low [dict get $xs_lower $net]
+        set high [dict get $xs_upper $net]
+        set candidates [lsort -real [concat $low $high]]
+        set x_jumper ""
+        foreach x_try [concat [lmap c $candidates {expr {$c + 0.7}}] [lmap c $candidates {expr {$c - 0.7}}]] {
+            set clear 1
+            foreach x_taken [concat $taken [dict values $jumpers]] {
+                if {abs($x_try - $x_taken) < 0.9} { set clear 0; break }
+            }
+            if {$clear} { set x_jumper $x_try; break }
         }
+        dict set jumpers $net $x_jumper
+        dict lappend xs_lower $net $x_jumper
+        dict lappend xs_upper $net $x_jumper
+    }
+
+    # slots
+    set heights {}
+    foreach {side order xs y0 step} [list lower $below $xs_lower [expr {$bottom - 0.65}] -0.7 \
+            upper $above $xs_upper [expr {$top + 0.65}] 0.7] {
+        set slots {}
+        set floor 0
+        set placed_nets {}
+        foreach net $order {
+            if {$net eq "|"} { set floor [llength $slots]; continue }
+            set ends [list $x_left $x_right]
+            if {[dict exists $xs $net]} { set ends [dict get $xs $net] }
+            if {[dict exists $tracks $net]} { lappend ends [dict get $tracks $net] }
+            set a [expr {[tcl::mathfunc::min {*}$ends] - 0.3}]
+            set b [expr {[tcl::mathfunc::max {*}$ends] + 0.3}]
+            set slot $floor
+            while {$slot < [llength $slots]} {
+                set free 1
+                foreach span [lindex $slots $slot] {
+                    lassign $span c d
+                    if {$a < $d + 0.6 && $c < $b + 0.6} { set free 0; break }
+                }
+                if {$free} break
+                incr slot
+            }
+            if {$slot == [llength $slots]} { lappend slots {} }
+            lset slots $slot [concat [lindex $slots $slot] [list [list $a $b]]]
+            dict set placed_nets $net [list [expr {$y0 + $step * $slot}] $a $b]
+        }
+        dict set heights $side $placed_nets
+        dict set heights ${side}_count [llength $slots]
+    }
+    set lower {}
+    set upper {}
+    dict for {net entry} [dict get $heights lower] { dict set lower $net [lindex $entry 0] }
+    dict for {net entry} [dict get $heights upper] { dict set upper $net [lindex $entry 0] }
+    set y_low [expr {$bottom - 0.65 - 0.7 * ([dict get $heights lower_count] - 1) - 0.18}]
+    set y_high [expr {$top + 0.65 + 0.7 * ([dict get $heights upper_count] - 1) + 0.18}]
+
+    # drops, gates and buses
+    foreach item $items {
+        if {[lindex $item 0] eq "segment"} continue
+        lassign $item name cell drain gate source
+        foreach {side net} [list d $drain s $source] { drop $name $side [dict get $lower $net] }
         if {$gate eq $drain} {
             strap $name d
         } else {
             set x_gate [term_x $name g]
             vwire m1 $x_gate [lindex [term $name g] 1] [expr {[dict get $upper $gate] + 0.18}] 0.26
             via1 $x_gate [dict get $upper $gate]
-            dict lappend xs_upper $gate $x_gate
         }
     }
-    foreach {buses xs} [list $lower $xs_lower $upper $xs_upper] {
-        dict for {net y} $buses {
-            # a net with no drops is a shield along the whole row
-            set ends [list $x_left [expr {$x - 0.6}]]
-            if {[dict exists $xs $net]} { set ends [dict get $xs $net] }
-            if {[dict exists $tracks $net]} {
-                lappend ends [dict get $tracks $net]
-                track_point [dict get $tracks $net] $y
-            }
-            bus $y [expr {[tcl::mathfunc::min {*}$ends] - 0.3}] [expr {[tcl::mathfunc::max {*}$ends] + 0.3}]
+    foreach side {lower upper} {
+        dict for {net entry} [dict get $heights $side] {
+            lassign $entry y a b
+            bus $y $a $b
+            if {[dict exists $tracks $net]} { track_point [dict get $tracks $net] $y }
         }
     }
-    set box [list [lindex [term [lindex $names 0] d] 0] $y_low [expr {$x - 0.6}] $y_high]
-    return [list box $box lower $lower upper $upper]
+    dict for {net x_jumper} $jumpers {
+        set y1 [dict get $lower $net]
+        set y2 [dict get $upper $net]
+        via2 $x_jumper $y1
+        via2 $x_jumper $y2
+        vwire m3 $x_jumper [expr {$y1 - 0.3}] [expr {$y2 + 0.3}] 0.4
+    }
+    set box [list $x_left $y_low $x_right $y_high]
+    if {$segments eq ""} { set segments [list [list none $x_left $x_right]] }
+    return [list box $box segments $segments lower $lower upper $upper]
 }
 
 load nestar_ref -silent
@@ -807,7 +886,7 @@ foreach {pair pattern py gate well nets} $lvt_pairs {
 
 # Pair buses. The quiet nets leave on the right, to the tracks of the well bias.
 set x_well_tracks [expr {[lindex $pair_ring(first) 2] + 1.2}]
-foreach net {w2 c g6 x w1 g4 split1 split2} {
+foreach net {vref w2 c g6 x w1 g4 split1 split2} {
     set track(well_$net) $x_well_tracks
     set x_well_tracks [expr {$x_well_tracks + $track_pitch}]
 }
@@ -818,11 +897,11 @@ foreach {pair net x1 x2} [list \
     first  w1    $x_pairs      $track(well_w1) \
     second c     $x_pairs      $track(well_c) \
     second down2 $track(down2) [lindex $x_floor(second) end] \
-    second vref  $track(vref)  [expr {[lindex $pair_ring(second) 2] - 1.0}] \
+    second vref  $track(vref)  $track(well_vref) \
     second w2    $x_pairs      $track(well_w2)] {
     bus $y_pair_bus($pair,$net) [expr {$x1 - 0.2}] [expr {$x2 + 0.2}]
 }
-foreach {pair net} {first x first c first w1 second c second w2} {
+foreach {pair net} {first x first c first w1 second c second w2 second vref} {
     track_point $track(well_$net) $y_pair_bus($pair,$net)
 }
 foreach {pair net} {first down1 second down2} {
@@ -851,8 +930,8 @@ foreach {pair gate} {first g4 second g6} {
 # quiet nets keep to tracks on the left of the column, and the lines that follow the
 # supply (rail, sense, pgate, pcas, fire) to tracks on the right.
 set x_column [expr {$x_well_tracks + 1.0}]
-set track(well_vg1) [expr {$x_column - 1.6}]
-set track(well_ve) [expr {$x_column - 0.8}]
+set track(well_vg1) [expr {$x_pairs - 0.6}]
+set track(well_ve) [expr {$x_pairs + 0.4}]
 set narrow [device nfet_01v8 $split_narrow topc 1 botc 0]
 set wide [device nfet_01v8 $split_wide topc 1 botc 0]
 set small_n [device nfet_01v8 $small_unit topc 1 botc 0]
@@ -884,14 +963,25 @@ proc ringed_row {kind supply x y items below above} {
     set row [device_row [expr {$x + 1.0}] [expr {$y + 1.0 + 0.7 * [llength $below]}] \
         $items $below $above [column_tracks $column_nets]]
     lassign [dict get $row box] x1 y1 x2 y2
-    set ring [list $x [expr {$y1 - 0.6}] [expr {$x2 + 1.0}] [expr {$y2 + 0.6}]]
-    tap_ring $kind {*}$ring
-    if {$kind eq "nwell"} { nwell_of_ring $supply {*}$ring }
-    set y_tie [lindex $ring [expr {$kind eq "nwell" ? 3 : 1}]]
-    via1 [lindex $ring 2] $y_tie
-    bus $y_tie [lindex $ring 2] [expr {$track(right_$supply) + 0.2}]
-    track_point $track(right_$supply) $y_tie
-    dict set row ring $ring
+    set rings {}
+    foreach segment [dict get $row segments] {
+        lassign $segment segment_kind a b
+        if {$segment_kind eq "none"} { set segment_kind $kind }
+        set ring [list [expr {$a - 1.0}] [expr {$y1 - 0.6}] [expr {$b + 1.0}] [expr {$y2 + 0.6}]]
+        lappend rings $segment_kind $ring
+        switch $segment_kind {
+            nwell { tap_ring nwell {*}$ring; nwell_of_ring vdd {*}$ring; set tie vdd; set y_tie [lindex $ring 3] }
+            ptap { tap_ring ptap {*}$ring; set tie vss; set y_tie [lindex $ring 1] }
+            pwell { tap_ring ptap {*}$ring; set tie "" }
+        }
+        if {$tie ne ""} {
+            via1 [lindex $ring 2] $y_tie
+            bus $y_tie [lindex $ring 2] [expr {$track(right_$tie) + 0.2}]
+            track_point $track(right_$tie) $y_tie
+        }
+    }
+    dict set row rings $rings
+    dict set row ring [list [expr {$x1 - 1.0}] [expr {$y1 - 0.6}] [expr {$x2 + 1.0}] [expr {$y2 + 0.6}]]
     return $row
 }
 
@@ -916,55 +1006,128 @@ foreach {copy well} {2 w2 1 w1} {
 set y_well_top $y_column
 
 # START-UP
-# At the top of the well bias column, with the inverters of both well bias copies,
-# and room for a start-up three times its size. ve and vg1 come in on the left.
-# fire has a short track of its own on the left, and Cfire sits left of it. Every
-# femtofarad from fire to ground, or to an inverter output that falls as fire
-# rises, takes from the lift that Cfire gives fire on the supply ramp: with fire
-# running through the well bias column (26 fF to vss, 7 fF to fire_b) the start-up
-# did not release at slow_cold.
-set track(right_fire) [expr {$x_column + 1.0}]
-set x_startup [expr {$x_column + 2.5}]
-set y_startup $y_well_top
-lappend column_nets ve vg1
-set sense_n [device nfet_01v8 $sink_unit topc 1 botc 0]
-set items [list \
-    [list msense $sense_n fire vg1 vss] \
-    [list mkick $small_n pgate fire ve] \
-    [list mkickc $small_n pcas fire vss]]
-foreach copy {1 2} {
-    lappend items [list minv1n_$copy $small_n fire_b$copy fire vss]
-    lappend items [list minv2n_$copy $small_n fire_on$copy fire_b$copy vss]
+# Two rows over the deep n-well, under the pgate, pcas and vdd lines. The lower row
+# holds the chain detectors, the lift and the pull-downs, next to the quiet nets they
+# watch (x, vref, g4 and g6 come up the tracks left of the well bias column, ve and
+# vg1 along the top of the deep n-well), and the replica of M3 in a p-well of its
+# own at vg1. The upper row holds the dead-core reference, the sense, the kicks, the
+# lag detector with its boost, and the inverters of both well bias copies. In each
+# channel a vss bus keeps the quiet nets apart from those that follow the supply.
+# fire is kept short: every femtofarad from fire to ground takes from the lift that
+# Cfire gives it on the supply ramp, and 8 fF of it held the start-up of the first
+# drawing past 4 ms at slow_cold.
+proc fet {type w l} {
+    global fets
+    if {![info exists fets($type,$w,$l)]} {
+        set fets($type,$w,$l) [device $type [list w $w l $l] topc 1 botc 0]
+    }
+    return $fets($type,$w,$l)
 }
-set row [ringed_row ptap vss $x_startup $y_startup $items \
-    {fire ve vss pcas pgate fire_b1 fire_b2 fire_on1 fire_on2} {fire vg1 vss fire_b1 fire_b2}]
-set startup_ring [dict get $row ring]
-if {abs([dict get $row upper vg1] - ($dnwell_top + 2.0 + $bus_pitch)) < $bus_pitch} {
-    error "the vg1 bus of the start-up meets the ve line"
+proc units {name count cell drain gate source} {
+    set items {}
+    for {set k 1} {$k <= $count} {incr k} { lappend items [list ${name}_$k $cell $drain $gate $source] }
+    return $items
 }
+set x_startup [expr {$x_pairs + 1.0}]
+lappend column_nets ve vg1 vref
+set quarter [fet nfet_01v8 5 1]
 
-set reference [device pfet_01v8_lvt $startup_ref topc 1 botc 0]
-set items [list [list mref $reference fire vdd vdd]]
-foreach copy {1 2} {
-    lappend items [list minv1p_$copy $small_p fire_b$copy fire vdd]
-    lappend items [list minv2p_$copy $small_p fire_on$copy fire_b$copy vdd]
-}
-set row [ringed_row nwell vdd $x_startup [expr {[lindex $startup_ring 3] + 1.8}] $items \
-    {fire vdd fire_b1 fire_b2 fire_on1 fire_on2} {fire vdd fire_b1 fire_b2}]
-set reference_ring [dict get $row ring]
+# Lower row: replica in its p-well, then NMOS, then PMOS
+set items [list {segment pwell}]
+lappend items {*}[units mrep 4 $quarter ve ve xrep]
+lappend items {segment ptap 7.0}
+foreach {name w l drain gate source} {
+    mrepbias 0.5 20 xrep vg1 vss
+    mlowr 1 2 low xrep lowtail
+    mlowx 4 2 lowdiode x lowtail
+    mlowtail 1.5 8 lowtail vg1 vss
+    mhighx 1 2 high x hightail
+    mhighr 2 2 highdiode xrep hightail
+    mhightail 1.5 8 hightail vg1 vss
+    mliftlim 3 1 liftlim vg1 vss
+    mliftsw 1 1 liftgate lift liftlim
+    mliftn 1.5 1 lift vg1 vss
+    mpulln 1.5 1 pull vg1 vss
+    mpullg4lim 4 1 pullg4lim vg1 vss
+    mpullg4 0.42 2 g4 pull pullg4lim
+    mpullg6 0.42 2 g6 pull pullg6lim
+    mpullg6lim 4 1 pullg6lim vg1 vss
+    mpullref 0.42 2 vref pull pullreflim
+} { lappend items [list $name [fet nfet_01v8 $w $l] $drain $gate $source] }
+lappend items {*}[units mpullreflim 8 $quarter pullreflim vg1 vss]
+lappend items {segment nwell}
+foreach {name w l drain gate source} {
+    mlowload_1 1 2 lowdiode lowdiode vdd
+    mlowload_2 1 2 low lowdiode vdd
+    mliftp 1 1 lift low vdd
+    mliftin 1 4 liftgate liftgate vdd
+    mliftout 1 4 x liftgate vdd
+    mhighload_1 1 2 highdiode highdiode vdd
+    mhighload_2 1 2 high highdiode vdd
+    mpullp 1 1 pull high vdd
+} { lappend items [list $name [fet pfet_01v8 $w $l] $drain $gate $source] }
+set y_lower_row [expr {$dnwell_top + 8.4}]
+set row [ringed_row ptap vss $x_startup $y_lower_row $items \
+    {ve xrep lowtail hightail liftlim pullg4lim pullg6lim pullreflim x vref g4 g6 | vss | \
+     low lowdiode high highdiode lift liftgate pull vdd} \
+    {vg1 x xrep | vss | lowdiode low highdiode high lift liftgate pull}]
+set lower_row $row
 
-# Cfire: bottom plate over to the fire track on metal 4, top plate up to the vdd line
-set y_cfire [expr {([lindex $reference_ring 1] + [lindex $reference_ring 3]) / 2.0}]
-set fire_plate [capacitor $cap_fire cfire [expr {$x_column - 7.0}] $y_cfire]
-lassign $fire_plate x1 y1 x2 y2
-hwire m4 $y_cfire [expr {$x2 + 1.3}] [expr {$track(right_fire) + 0.3}] 0.6
-via3 $track(right_fire) $y_cfire
-track_point $track(right_fire) $y_cfire
-set x_vdd_tab [expr {$x1 - 2.5}]
-hwire m4 [expr {$y2 - 1.0}] [expr {$x_vdd_tab - 0.3}] [expr {$x1 + 1.0}] 0.6
-set y_vdd_line [lindex $mirror_ring 3]
-vwire m4 $x_vdd_tab [expr {$y2 - 1.3}] [expr {$y_vdd_line + 0.3}] 0.6
-via_stack $x_vdd_tab $y_vdd_line {via2 via3}
+# The replica's p-well ring is tied where the vg1 bus crosses it, and its deep n-well
+# ring where the ve bus does.
+lassign [dict get $row rings] kind pwell_box
+tap_ring dnwell {*}[grow $pwell_box 1.8]
+via1 [lindex $pwell_box 0] [dict get $row upper vg1]
+via1 [expr {[lindex $pwell_box 0] - 1.83}] [dict get $row lower ve]
+set replica_dnwell [grow $pwell_box 1.8]
+well "deep n-well" ve {*}$replica_dnwell
+well n-well ve {*}[grow $replica_dnwell 0.4] [grow $replica_dnwell -1.03]
+well p-well vg1 {*}[grow $replica_dnwell -1.03]
+
+# Upper row: NMOS, then PMOS
+set items [list {segment ptap}]
+lappend items {*}[units mboostlim 12 $quarter boostlim vg1 vss]
+foreach {name w l drain gate source} {
+    mboost 0.42 4 pgate boost boostlim
+    mlagn 6 1 boost vg1 vss
+    mlagsense 6 8 lag vg1 vss
+    mkickc 0.42 1 pcas fire vss
+    mkick 0.42 1 pgate fire ve
+    msense 6 8 fire vg1 vss
+    minv1n_1 0.42 1 fire_b1 fire vss
+    minv2n_1 0.42 1 fire_on1 fire_b1 vss
+    minv1n_2 0.42 1 fire_b2 fire vss
+    minv2n_2 0.42 1 fire_on2 fire_b2 vss
+} { lappend items [list $name [fet nfet_01v8 $w $l] $drain $gate $source] }
+lappend items {*}[units mleak 4 $quarter leak vss vss]
+lappend items {segment nwell}
+foreach {name w l drain gate source} {
+    mleakin 1 1 leak leak vdd
+    mleakout 1 1 fire leak vdd
+    minv1p_1 0.42 1 fire_b1 fire vdd
+    minv2p_1 0.42 1 fire_on1 fire_b1 vdd
+    minv1p_2 0.42 1 fire_b2 fire vdd
+    minv2p_2 0.42 1 fire_on2 fire_b2 vdd
+    mlagcopy_1 2 2.5 lag pgate vdd
+    mlagcopy_3 2 2.5 lag pgate laghalf
+    mlagcopy_2 2 2.5 laghalf pgate vdd
+    mlagp 1 1 boost lag vdd
+} { lappend items [list $name [fet pfet_01v8 $w $l] $drain $gate $source] }
+set row [ringed_row ptap vss $x_startup [expr {[lindex [dict get $lower_row ring] 3] + 1.8}] $items \
+    {fire leak boostlim laghalf ve | vss | lag boost fire_b1 fire_b2 fire_on1 fire_on2 vdd | pcas pgate} \
+    {fire vg1 | vss | fire_b1 fire_b2 boost lag leak pgate}]
+set upper_row $row
+
+# Cfire over the upper row, where fire is, with the bottom plate dropped onto the
+# fire bus and the top plate up to the vdd line
+lassign [dict get $row box] x1 y1 x2 y2
+set x_fire [expr {[term_x msense d] + 0.6}]
+set y_cfire [expr {[lindex [dict get $row ring] 3] + 5.0}]
+set fire_plate [capacitor $cap_fire cfire $x_fire $y_cfire]
+set x_fire_drop [expr {[term_x msense d] - 1.5}]
+vwire m3 $x_fire_drop [expr {[dict get $row upper fire] - 0.3}] [expr {[lindex $fire_plate 1] + 1.0}] 0.6
+via2 $x_fire_drop [dict get $row upper fire]
+set y_startup_top [expr {[lindex $fire_plate 3] + 2.0}]
 
 # CAPACITORS
 # VE and VG1 over the sink array, bottom plates joined over the vss bus between them
@@ -1001,15 +1164,27 @@ vwire m4 $x_gap [expr {$y_vss_line - 0.3}] [expr {$y_gcaps + 0.3}] 0.6
 via_stack $x_gap $y_vss_line {via2 via3}
 
 # LINKS
-# vss line under the pairs from the sink ring to the column, vdd line over the mirror
+# vss line under the pairs from the sink ring to the column
 set x_vss_drop [expr {[lindex $sink_ring 2] - 1.0}]
 vwire m1 $x_vss_drop [expr {$y_vss_line - 0.2}] [lindex $sink_ring 1] 0.4
 via1 $x_vss_drop $y_vss_line
 bus $y_vss_line [expr {$x_vss_drop - 0.2}] [expr {$track(right_vss) + 0.2}]
 track_point $track(right_vss) $y_vss_line
-via1 [expr {[lindex $mirror_ring 2] - 1.0}] $y_vdd_line
-bus $y_vdd_line [expr {[lindex $mirror_ring 2] - 1.2}] [expr {$track(right_vdd) + 0.2}]
+
+# The vdd line runs over the start-up, above the pgate and pcas lines, and reaches
+# the mirror's ring by a riser.
+set y_supply [expr {max([highest $mirror_buses pgate] + 2.0, $y_startup_top)}]
+set y_vdd_line [expr {$y_supply + 2 * $bus_pitch + 0.3}]
+set x_vdd_riser [expr {[lindex $mirror_ring 2] - 1.0}]
+via_stack $x_vdd_riser [lindex $mirror_ring 3] {via1 via2}
+vwire m3 $x_vdd_riser [lindex $mirror_ring 3] [expr {$y_vdd_line + 0.3}] 0.6
+via2 $x_vdd_riser $y_vdd_line
+bus $y_vdd_line [expr {$x_vdd_riser - 0.3}] [expr {$track(right_vdd) + 0.2}]
 track_point $track(right_vdd) $y_vdd_line
+lassign $fire_plate x1 y1 x2 y2
+set x_vdd_tab [expr {$x1 + 1.0}]
+vwire m4 $x_vdd_tab [expr {$y2 - 1.0}] [expr {$y_vdd_line + 0.3}] 0.6
+via_stack $x_vdd_tab $y_vdd_line {via2 via3}
 
 # Sink buses onto their tracks
 foreach net {g4 g6 down1 down2 split1 split2 pcas pgate} {
@@ -1064,7 +1239,6 @@ via2 $track(ve_pair) [expr {$y_quiet + $bus_pitch}]
 track_point $track(well_ve) [expr {$y_quiet + $bus_pitch}]
 
 # pgate and pcas leave the top of the mirror's tracks for the right column
-set y_supply [expr {[highest $mirror_buses pgate] + 2.0}]
 foreach net {pgate pcas} {
     trunk $net $y_sink_bus($net) $y_supply
     bus $y_supply [expr {$track($net) - 0.2}] [expr {$track(right_$net) + 0.2}]
