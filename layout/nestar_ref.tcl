@@ -940,7 +940,7 @@ set rail_p [device pfet_01v8 $rail_unit topc 1 botc 0]
 set copy_p [device pfet_01v8 $mirror_unit topc 1 botc 0]
 set copy_c [device pfet_01v8 $cascode_unit topc 1 botc 0]
 set x_supply_tracks [expr {$x_column + 50.0}]
-foreach net {rail1 sense1 rail2 sense2 fire_b1 fire_on1 fire_b2 fire_on2 fire pgate pcas vss vdd} {
+foreach net {rail1 sense1 rail2 sense2 fire_on1 fire_on2 pgate pcas vss vdd} {
     set track(right_$net) $x_supply_tracks
     set x_supply_tracks [expr {$x_supply_tracks + $track_pitch}]
 }
@@ -954,7 +954,7 @@ proc column_tracks {nets} {
     }
     return $tracks
 }
-set column_nets {c g6 w2 x g4 w1 split1 split2 rail1 sense1 rail2 sense2 fire_b1 fire_on1 fire_b2 fire_on2 fire pgate pcas vss vdd}
+set column_nets {c g6 w2 x g4 w1 split1 split2 rail1 sense1 rail2 sense2 fire_on1 fire_on2 pgate pcas vss vdd}
 
 # A row inside its own tap ring, the ring tied to the given supply track. Returns the
 # row's buses and the top of the ring.
@@ -1042,19 +1042,23 @@ foreach {name w l drain gate source} {
     mlowx 4 2 lowdiode x lowtail
     mlowtail 1.5 8 lowtail vg1 vss
     mhighx 1 2 high x hightail
-    mhighr 2 2 highdiode xrep hightail
+    mhighr 4 2 highdiode xrep hightail
     mhightail 1.5 8 hightail vg1 vss
     mliftlim 3 1 liftlim vg1 vss
     mliftsw 1 1 liftgate lift liftlim
     mliftn 1.5 1 lift vg1 vss
-    mpulln 1.5 1 pull vg1 vss
-    mpullg4lim 4 1 pullg4lim vg1 vss
-    mpullg4 0.42 2 g4 pull pullg4lim
-    mpullg6 0.42 2 g6 pull pullg6lim
-    mpullg6lim 4 1 pullg6lim vg1 vss
+    mpulln 6 1 pull vg1 vss
+    mpullw1lim 4 1 pullw1lim vg1 vss
+    mpullw1 0.42 2 w1 pull pullw1lim
+    mpullw2 0.42 2 w2 pull pullw2lim
+    mpullw2lim 4 1 pullw2lim vg1 vss
+    mpullreflim 4 1 pullreflim vg1 vss
     mpullref 0.42 2 vref pull pullreflim
+    mpullg4 0.42 2 g4 pull pullg4lim
 } { lappend items [list $name [fet nfet_01v8 $w $l] $drain $gate $source] }
-lappend items {*}[units mpullreflim 8 $quarter pullreflim vg1 vss]
+lappend items {*}[units mpullg4lim 4 $quarter pullg4lim vg1 vss]
+lappend items [list mpullg6 [fet nfet_01v8 0.42 2] g6 pull pullg6lim]
+lappend items {*}[units mpullg6lim 4 $quarter pullg6lim vg1 vss]
 lappend items {segment nwell}
 foreach {name w l drain gate source} {
     mlowload_1 1 2 lowdiode lowdiode vdd
@@ -1068,7 +1072,8 @@ foreach {name w l drain gate source} {
 } { lappend items [list $name [fet pfet_01v8 $w $l] $drain $gate $source] }
 set y_lower_row [expr {$dnwell_top + 8.4}]
 set row [ringed_row ptap vss $x_startup $y_lower_row $items \
-    {ve xrep lowtail hightail liftlim pullg4lim pullg6lim pullreflim x vref g4 g6 | vss | \
+    {ve xrep lowtail hightail liftlim pullw1lim pullw2lim pullreflim pullg4lim pullg6lim \
+     x vref g4 g6 w1 w2 | vss | \
      low lowdiode high highdiode lift liftgate pull vdd} \
     {vg1 x xrep | vss | lowdiode low highdiode high lift liftgate pull}]
 set lower_row $row
