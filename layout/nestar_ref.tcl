@@ -495,7 +495,7 @@ proc mirror_bus {net y} {
         default { set x2 [expr {$track($net) + 0.2}] }
     }
     bus $y $bus_left $x2
-    if {$net eq "vss"} { via2 [expr {$shield_left + 0.4}] $y }
+    if {$net eq "vss"} { via2 [expr {$ring_right - 2.0}] $y }
     lappend mirror_buses $net $y
 }
 
@@ -939,8 +939,8 @@ set small_p [device pfet_01v8 $small_unit topc 1 botc 0]
 set rail_p [device pfet_01v8 $rail_unit topc 1 botc 0]
 set copy_p [device pfet_01v8 $mirror_unit topc 1 botc 0]
 set copy_c [device pfet_01v8 $cascode_unit topc 1 botc 0]
-set x_supply_tracks [expr {$x_column + 50.0}]
-foreach net {rail1 sense1 rail2 sense2 fire_on1 fire_on2 pgate pcas vss vdd} {
+set x_supply_tracks [expr {$x_column + 62.0}]
+foreach net {rail1 sense1 rail2 sense2 fire_on1 fire_on2 vss vdd pgate pcas} {
     set track(right_$net) $x_supply_tracks
     set x_supply_tracks [expr {$x_supply_tracks + $track_pitch}]
 }
@@ -956,12 +956,12 @@ proc column_tracks {nets} {
 }
 set column_nets {c g6 w2 x g4 w1 split1 split2 rail1 sense1 rail2 sense2 fire_on1 fire_on2 pgate pcas vss vdd}
 
-# A row inside its own tap ring, the ring tied to the given supply track. Returns the
-# row's buses and the top of the ring.
-proc ringed_row {kind supply x y items below above} {
+# A row inside its own tap ring, the ring tied to the given supply track. own gives
+# tracks of the row's own in place of the column's. Returns the row's buses and rings.
+proc ringed_row {kind supply x y items below above {own {}}} {
     global column_nets track
     set row [device_row [expr {$x + 1.0}] [expr {$y + 1.0 + 0.7 * [llength $below]}] \
-        $items $below $above [column_tracks $column_nets]]
+        $items $below $above [dict merge [column_tracks $column_nets] $own]]
     lassign [dict get $row box] x1 y1 x2 y2
     set rings {}
     foreach segment [dict get $row segments] {
@@ -1028,7 +1028,7 @@ proc units {name count cell drain gate source} {
     for {set k 1} {$k <= $count} {incr k} { lappend items [list ${name}_$k $cell $drain $gate $source] }
     return $items
 }
-set x_startup [expr {$x_pairs + 1.0}]
+set x_startup [expr {$x_pairs + 4.0}]
 lappend column_nets ve vg1 vref
 set quarter [fet nfet_01v8 5 1]
 
@@ -1113,14 +1113,21 @@ foreach {name w l drain gate source} {
     minv2p_1 0.42 1 fire_on1 fire_b1 vdd
     minv1p_2 0.42 1 fire_b2 fire vdd
     minv2p_2 0.42 1 fire_on2 fire_b2 vdd
-    mlagcopy_1 2 2.5 lag pgate vdd
-    mlagcopy_3 2 2.5 lag pgate laghalf
-    mlagcopy_2 2 2.5 laghalf pgate vdd
+    mlagcopy_1 2 2.5 lag pgate_lag vdd
+    mlagcopy_3 2 2.5 lag pgate_lag laghalf
+    mlagcopy_2 2 2.5 laghalf pgate_lag vdd
     mlagp 1 1 boost lag vdd
 } { lappend items [list $name [fet pfet_01v8 $w $l] $drain $gate $source] }
+# The drains on pgate and pcas in this row climb to their lines at its left end, so
+# that less of them lies over the substrate. The gates of the lag copies (pgate_lag,
+# the same net) take the right track, over the vdd plane right of the row.
+set track(right_pgate_lag) $track(right_pgate)
+lappend column_nets pgate_lag
+set x_riser(pgate) [expr {$x_startup - 1.2}]
+set x_riser(pcas) [expr {$x_startup - 2.2}]
 set row [ringed_row ptap vss $x_startup [expr {[lindex [dict get $lower_row ring] 3] + 1.8}] $items \
     {fire leak boostlim laghalf ve | vss | lag boost fire_b1 fire_b2 fire_on1 fire_on2 vdd | pcas pgate} \
-    {fire vg1 | vss | fire_b1 fire_b2 boost lag leak pgate}]
+    {fire vg1 | vss | fire_b1 fire_b2 boost lag leak pgate_lag} [array get x_riser]]
 set upper_row $row
 
 # Cfire over the upper row, where fire is, with the bottom plate dropped onto the
@@ -1216,6 +1223,9 @@ foreach net {split1 split2} {
 # to vdd, the plane put 57 to 64 fF between the supply and each of them.
 set shield_bottom [expr {$y_sink_bus(g4) - 0.8}]
 set shield_top [expr {[highest $mirror_buses vdd_tie] + 0.6}]
+# The plane reaches back over the edge of the mirror, where the vss buses of the
+# channels meet it clear of the holes for ve and vref.
+rect m3 [expr {[lindex $mirror_ring 2] - 2.5}] [lindex $mirror_ring 1] $shield_left $shield_top
 rect m3 $shield_left $shield_bottom $shield_right $shield_top
 set holes [list ve $y_sink_bus(ve)]
 foreach {net y} $mirror_buses {
@@ -1244,16 +1254,34 @@ via2 $track(ve_pair) [expr {$y_quiet + $bus_pitch}]
 track_point $track(well_ve) [expr {$y_quiet + $bus_pitch}]
 
 # pgate and pcas leave the top of the mirror's tracks for the right column
+set y_pgate_line $y_supply
 foreach net {pgate pcas} {
     trunk $net $y_sink_bus($net) $y_supply
     bus $y_supply [expr {$track($net) - 0.2}] [expr {$track(right_$net) + 0.2}]
     via2 $track($net) $y_supply
     track_point $track(right_$net) $y_supply
+    track_point $x_riser($net) $y_supply
     set y_supply [expr {$y_supply + $bus_pitch}]
 }
 bus $y_sink_bus(vss) [expr {$x_sink_end - 0.3}] [expr {$track(vss_shield) + 0.2}]
 via2 $track(vss_shield) $y_sink_bus(vss)
 trunk vss_shield $y_sink_bus(vss) [highest $mirror_buses pgate]
+
+# Outside the mirror's n-well, pgate and pcas run over metal 1 at vdd: under the
+# buses and tracks beside the mirror, along their lines over the start-up, right of
+# its upper row and under the tracks of the right column. Their wiring
+# capacitance then goes to the supply they follow. Over the substrate, 48 fF from
+# pgate to ground cost 5 dB of supply rejection at tt.
+set x_plane_right [expr {$track(right_pcas) + 0.6}]
+set y_plane_top [expr {$y_vdd_line + 0.4}]
+rect m1 [expr {$track(pgate) - 0.5}] [expr {$y_pgate_line - 2.0}] $x_plane_right $y_plane_top
+lassign [dict get $upper_row ring] x1 y1 x2 y2
+rect m1 [expr {$x2 + 1.0}] $y1 $x_plane_right $y_plane_top
+rect m1 [expr {$track(right_rail1) - 0.6}] [expr {$y_vss_line + 0.6}] $x_plane_right $y_plane_top
+rect m1 [expr {[lindex $mirror_ring 2] + 0.6}] [expr {[lindex $sink_ring 3] + 1.0}] [expr {$track(pcas) + 0.5}] $y_plane_top
+for {set x [expr {$track(pgate) + 2.0}]} {$x < $x_plane_right - 1.0} {set x [expr {$x + 10.0}]} {
+    via1 $x $y_vdd_line
+}
 draw_tracks
 
 # PORTS
