@@ -1043,7 +1043,7 @@ foreach {name w l drain gate source} {
     mlowtail 1.5 8 lowtail vg1 vss
     mhighx 1 2 high x hightail
     mhighr 4 2 highdiode xrep hightail
-    mhightail 1.5 8 hightail vg1 vss
+    mhightail 3 8 hightail vg1 vss
     mliftlim 3 1 liftlim vg1 vss
     mliftsw 1 1 liftgate lift liftlim
     mliftn 1.5 1 lift vg1 vss
@@ -1068,7 +1068,7 @@ foreach {name w l drain gate source} {
     mliftout 1 4 x liftgate vdd
     mhighload_1 1 2 highdiode highdiode vdd
     mhighload_2 1 2 high highdiode vdd
-    mpullp 1 1 pull high vdd
+    mpullp 0.42 1 pull high vdd
 } { lappend items [list $name [fet pfet_01v8 $w $l] $drain $gate $source] }
 set y_lower_row [expr {$dnwell_top + 8.4}]
 set row [ringed_row ptap vss $x_startup $y_lower_row $items \
