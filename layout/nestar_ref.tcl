@@ -8,8 +8,6 @@ set sink_unit     {w 6 l 8}       ;# NMOS sink unit: M1, M8, M10, M11, sinks and
 set m3_unit       {w 10 l 1}      ;# half of an M2 or M3 unit (20/1 in the schematic)
 set lvt_unit      {w 5 l 5}       ;# M4 to M7, and the floor devices in fours
 set m8c_unit      {w 4 l 1}
-set small_unit    {w 0.42 l 1}    ;# start-up kicks, well bias inverters
-set startup_ref   {w 2 l 4}       ;# lvt, zero gate drive
 set rail_unit     {w 2 l 0.5}
 set split_narrow  {w 1 l 8}       ;# Mf
 set split_wide    {w 8 l 8}       ;# Ms, four in parallel
@@ -928,14 +926,12 @@ foreach {pair gate} {first g4 second g6} {
 # next to the quiet nets they sense, then the PMOS rows. The inverters that make
 # fire_on from fire are drawn with the start-up, so that fire stays short. The
 # quiet nets keep to tracks on the left of the column, and the lines that follow the
-# supply (rail, sense, pgate, pcas, fire) to tracks on the right.
+# supply (rail, sense, pgate, pcas, fire_on) to tracks on the right.
 set x_column [expr {$x_well_tracks + 1.0}]
 set track(well_vg1) [expr {$x_pairs - 0.6}]
 set track(well_ve) [expr {$x_pairs + 0.4}]
 set narrow [device nfet_01v8 $split_narrow topc 1 botc 0]
 set wide [device nfet_01v8 $split_wide topc 1 botc 0]
-set small_n [device nfet_01v8 $small_unit topc 1 botc 0]
-set small_p [device pfet_01v8 $small_unit topc 1 botc 0]
 set rail_p [device pfet_01v8 $rail_unit topc 1 botc 0]
 set copy_p [device pfet_01v8 $mirror_unit topc 1 botc 0]
 set copy_c [device pfet_01v8 $cascode_unit topc 1 botc 0]
@@ -956,9 +952,10 @@ proc column_tracks {nets} {
 }
 set column_nets {c g6 w2 x g4 w1 split1 split2 rail1 sense1 rail2 sense2 fire_on1 fire_on2 pgate pcas vss vdd}
 
-# A row inside its own tap ring, the ring tied to the given supply track. own gives
+# A row inside tap rings, one a well segment, each tied on its right to the vss
+# (p-tap) or vdd (n-well) track. kind is that of a row without segments. own gives
 # tracks of the row's own in place of the column's. Returns the row's buses and rings.
-proc ringed_row {kind supply x y items below above {own {}}} {
+proc ringed_row {kind x y items below above {own {}}} {
     global column_nets track
     set row [device_row [expr {$x + 1.0}] [expr {$y + 1.0 + 0.7 * [llength $below]}] \
         $items $below $above [dict merge [column_tracks $column_nets] $own]]
@@ -989,7 +986,7 @@ set y_column 5.0
 foreach {copy src gate} {2 c g6 1 x g4} {
     set items [list [list mf_$copy $narrow rail$copy $src split$copy]]
     foreach k {1 2 3 4} { lappend items [list ms_${copy}_$k $wide sense$copy $gate split$copy] }
-    set row [ringed_row ptap vss $x_column $y_column $items [list split$copy sense$copy rail$copy] [list $src $gate]]
+    set row [ringed_row ptap $x_column $y_column $items [list split$copy sense$copy rail$copy] [list $src $gate]]
     set y_column [expr {[lindex [dict get $row ring] 3] + 1.5}]
 }
 foreach {copy well} {2 w2 1 w1} {
@@ -999,11 +996,10 @@ foreach {copy well} {2 w2 1 w1} {
         [list mmin_$copy $copy_p min$copy pgate rail$copy] \
         [list msensed_$copy $copy_p sense$copy sense$copy rail$copy] \
         [list mrail_$copy $rail_p rail$copy fire_on$copy vdd]]
-    set row [ringed_row nwell vdd $x_column $y_column $items \
+    set row [ringed_row nwell $x_column $y_column $items \
         [list $well min$copy rail$copy sense$copy vdd] [list sense$copy pgate pcas fire_on$copy]]
     set y_column [expr {[lindex [dict get $row ring] 3] + 1.8}]
 }
-set y_well_top $y_column
 
 # START-UP
 # Two rows over the deep n-well, under the pgate, pcas and vdd lines. The lower row
@@ -1071,7 +1067,7 @@ foreach {name w l drain gate source} {
     mpullp 0.42 1 pull high vdd
 } { lappend items [list $name [fet pfet_01v8 $w $l] $drain $gate $source] }
 set y_lower_row [expr {$dnwell_top + 8.4}]
-set row [ringed_row ptap vss $x_startup $y_lower_row $items \
+set row [ringed_row ptap $x_startup $y_lower_row $items \
     {ve xrep lowtail hightail liftlim pullw1lim pullw2lim pullreflim pullg4lim pullg6lim \
      x vref g4 g6 w1 w2 | vss | \
      low lowdiode high highdiode lift liftgate pull vdd} \
@@ -1125,7 +1121,7 @@ set track(right_pgate_lag) $track(right_pgate)
 lappend column_nets pgate_lag
 set x_riser(pgate) [expr {$x_startup - 1.2}]
 set x_riser(pcas) [expr {$x_startup - 2.2}]
-set row [ringed_row ptap vss $x_startup [expr {[lindex [dict get $lower_row ring] 3] + 1.8}] $items \
+set row [ringed_row ptap $x_startup [expr {[lindex [dict get $lower_row ring] 3] + 1.8}] $items \
     {fire leak boostlim laghalf ve | vss | lag boost fire_b1 fire_b2 fire_on1 fire_on2 vdd | pcas pgate} \
     {fire vg1 | vss | fire_b1 fire_b2 boost lag leak pgate_lag} [array get x_riser]]
 set upper_row $row
@@ -1219,8 +1215,9 @@ foreach net {split1 split2} {
 }
 
 # ve and vref come down from the mirror on metal 4 over a vss plane on metal 3, which
-# shields them from every bus of the mirror and of the sinks that they pass. Tied
-# to vdd, the plane put 57 to 64 fF between the supply and each of them.
+# shields them from every bus of the mirror and of the sinks that they pass. With
+# this plane and the channel shields at vdd, 56 and 48 fF lay between the supply
+# and ve and vref.
 set shield_bottom [expr {$y_sink_bus(g4) - 0.8}]
 set shield_top [expr {[highest $mirror_buses vdd_tie] + 0.6}]
 # The plane reaches back over the edge of the mirror, where the vss buses of the
@@ -1253,7 +1250,8 @@ bus [expr {$y_quiet + $bus_pitch}] [expr {$track(ve_pair) - 0.2}] [expr {$track(
 via2 $track(ve_pair) [expr {$y_quiet + $bus_pitch}]
 track_point $track(well_ve) [expr {$y_quiet + $bus_pitch}]
 
-# pgate and pcas leave the top of the mirror's tracks for the right column
+# pgate and pcas leave the top of the mirror's tracks for the start-up and the right
+# column
 set y_pgate_line $y_supply
 foreach net {pgate pcas} {
     trunk $net $y_sink_bus($net) $y_supply
