@@ -450,7 +450,7 @@ set track(ve) [expr {$shield_left + 1.1}]
 set track(vref) [expr {$track(ve) + $track_pitch}]
 set shield_right [expr {$track(vref) + 1.2}]
 set x_track [expr {$shield_right + 0.8}]
-foreach net {sin sve sref scopy icopy pgate pcas vss_shield vg1 x ve_pair} {
+foreach net {sin sve sref scopy icopy pgate vdd_between pcas vss_shield vg1 x ve_pair} {
     set track($net) $x_track
     set x_track [expr {$x_track + $track_pitch}]
 }
@@ -558,7 +558,9 @@ for {set row [expr {$rows - 1}]} {$row >= 0} {incr row -1} {
         via1 $x $y_pcas
     }
     mirror_bus pgate $y_gate_bus
-    set y [expr {$y_gate_bus + $bus_pitch}]
+    # a vdd bus keeps the pcas bus of the next row off this pgate bus
+    mirror_bus vdd [expr {$y_gate_bus + $bus_pitch}]
+    set y [expr {$y_gate_bus + 2 * $bus_pitch}]
 }
 
 # Top row of dummies over a vdd bus
@@ -936,7 +938,7 @@ set rail_p [device pfet_01v8 $rail_unit topc 1 botc 0]
 set copy_p [device pfet_01v8 $mirror_unit topc 1 botc 0]
 set copy_c [device pfet_01v8 $cascode_unit topc 1 botc 0]
 set x_supply_tracks [expr {$x_column + 62.0}]
-foreach net {rail1 sense1 rail2 sense2 fire_on1 fire_on2 vss vdd pgate pcas} {
+foreach net {rail1 sense1 rail2 sense2 fire_on1 fire_on2 vss pcas vdd pgate} {
     set track(right_$net) $x_supply_tracks
     set x_supply_tracks [expr {$x_supply_tracks + $track_pitch}]
 }
@@ -997,7 +999,7 @@ foreach {copy well} {2 w2 1 w1} {
         [list msensed_$copy $copy_p sense$copy sense$copy rail$copy] \
         [list mrail_$copy $rail_p rail$copy fire_on$copy vdd]]
     set row [ringed_row nwell $x_column $y_column $items \
-        [list $well min$copy rail$copy sense$copy vdd] [list sense$copy pgate pcas fire_on$copy]]
+        [list $well min$copy rail$copy sense$copy vdd] [list pgate sense$copy fire_on$copy pcas]]
     set y_column [expr {[lindex [dict get $row ring] 3] + 1.8}]
 }
 
@@ -1122,7 +1124,7 @@ lappend column_nets pgate_lag
 set x_riser(pgate) [expr {$x_startup - 1.2}]
 set x_riser(pcas) [expr {$x_startup - 2.2}]
 set row [ringed_row ptap $x_startup [expr {[lindex [dict get $lower_row ring] 3] + 1.8}] $items \
-    {fire leak boostlim laghalf ve | vss | lag boost fire_b1 fire_b2 fire_on1 fire_on2 vdd | pcas pgate} \
+    {fire leak boostlim laghalf ve | vss | lag boost fire_b1 fire_b2 fire_on1 fire_on2 | pgate | vdd | pcas} \
     {fire vg1 | vss | fire_b1 fire_b2 boost lag leak pgate_lag} [array get x_riser]]
 set upper_row $row
 
@@ -1182,7 +1184,7 @@ track_point $track(right_vss) $y_vss_line
 # The vdd line runs over the start-up, above the pgate and pcas lines, and reaches
 # the mirror's ring by a riser.
 set y_supply [expr {max([highest $mirror_buses pgate] + 2.0, $y_startup_top)}]
-set y_vdd_line [expr {$y_supply + 2 * $bus_pitch + 0.3}]
+set y_vdd_line [expr {$y_supply + 3 * $bus_pitch + 0.3}]
 set x_vdd_riser [expr {[lindex $mirror_ring 2] - 1.0}]
 via_stack $x_vdd_riser [lindex $mirror_ring 3] {via1 via2}
 vwire m3 $x_vdd_riser [lindex $mirror_ring 3] [expr {$y_vdd_line + 0.3}] 0.6
@@ -1252,15 +1254,25 @@ track_point $track(well_ve) [expr {$y_quiet + $bus_pitch}]
 
 # pgate and pcas leave the top of the mirror's tracks for the start-up and the right
 # column
+# A vdd line runs between them, fed by a vdd track between their tracks, since
+# the capacitance between pgate and pcas slows the start-up more than either one's
+# to the supply: without its 79 fF the extracted start-up error at slow_cold fell
+# from 7.4 to 4.7 %.
 set y_pgate_line $y_supply
+set y_between [expr {$y_supply + $bus_pitch}]
 foreach net {pgate pcas} {
     trunk $net $y_sink_bus($net) $y_supply
     bus $y_supply [expr {$track($net) - 0.2}] [expr {$track(right_$net) + 0.2}]
     via2 $track($net) $y_supply
     track_point $track(right_$net) $y_supply
     track_point $x_riser($net) $y_supply
-    set y_supply [expr {$y_supply + $bus_pitch}]
+    set y_supply [expr {$y_supply + 2 * $bus_pitch}]
 }
+bus $y_between [expr {$track(vdd_between) - 0.2}] [expr {$track(right_pgate) + 0.2}]
+via2 $track(vdd_between) $y_between
+set y_between_foot [expr {[lindex $sink_ring 3] + 2.0}]
+via_stack $track(vdd_between) $y_between_foot {via1 via2}
+trunk vdd_between $y_between_foot $y_between
 bus $y_sink_bus(vss) [expr {$x_sink_end - 0.3}] [expr {$track(vss_shield) + 0.2}]
 via2 $track(vss_shield) $y_sink_bus(vss)
 trunk vss_shield $y_sink_bus(vss) [highest $mirror_buses pgate]
@@ -1270,7 +1282,7 @@ trunk vss_shield $y_sink_bus(vss) [highest $mirror_buses pgate]
 # its upper row and under the tracks of the right column. Their wiring
 # capacitance then goes to the supply they follow. Over the substrate, 48 fF from
 # pgate to ground cost 5 dB of supply rejection at tt.
-set x_plane_right [expr {$track(right_pcas) + 0.6}]
+set x_plane_right [expr {$track(right_pgate) + 0.6}]
 set y_plane_top [expr {$y_vdd_line + 0.4}]
 rect m1 [expr {$track(pgate) - 0.5}] [expr {$y_pgate_line - 2.0}] $x_plane_right $y_plane_top
 lassign [dict get $upper_row ring] x1 y1 x2 y2
@@ -1279,6 +1291,7 @@ rect m1 [expr {$track(right_rail1) - 0.6}] [expr {$y_vss_line + 0.6}] $x_plane_r
 rect m1 [expr {[lindex $mirror_ring 2] + 0.6}] [expr {[lindex $sink_ring 3] + 1.0}] [expr {$track(pcas) + 0.5}] $y_plane_top
 for {set x [expr {$track(pgate) + 2.0}]} {$x < $x_plane_right - 1.0} {set x [expr {$x + 10.0}]} {
     via1 $x $y_vdd_line
+    via1 $x $y_between
 }
 draw_tracks
 
