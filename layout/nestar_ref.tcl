@@ -1,14 +1,14 @@
 # SIZES AND COUNTS
 # Unit sizes in um. Each array's unit pattern is drawn row by row in its own section
 # below, one letter a unit, with the letters listed beside it.
-set mirror_unit   {w 4 l 10}      ;# PMOS mirror unit, also the well bias copies
+set mirror_unit   {w 4 l 10}      ;# PMOS mirror unit, also the well bias floor copy
+set sense_unit    {w 4 l 2}       ;# well bias pull-up and its sense diode
 set cascode_unit  {w 4 l 0.5}     ;# its cascode
 set stack_unit    {w 1 l 8}       ;# cascode bias stack, six in series
 set sink_unit     {w 6 l 8}       ;# NMOS sink unit: M1, M8, M10, M11, sinks and tails
 set m3_unit       {w 10 l 1}      ;# half of an M2 or M3 unit (20/1 in the schematic)
 set lvt_unit      {w 5 l 5}       ;# M4 to M7, and the floor devices in fours
 set m8c_unit      {w 4 l 1}
-set rail_unit     {w 2 l 0.5}
 set split_narrow  {w 1 l 8}       ;# Mf
 set split_wide    {w 8 l 8}       ;# Ms, four in parallel
 set cap_ve        {w 22 l 22}     ;# MIM, over the sink array
@@ -828,13 +828,13 @@ tap_ring ptap {*}$sink_ring
 # PMOS SELF-CASCODE PAIRS
 # Each pair has its own n-well, the well net that its well bias drives, with a dummy at
 # each end. Letters: 4 M4 (drain g4), 5 M5, 6 M6 (drain g6), 7 M7, F the floor device of
-# the pair's well bias, drawn as four units of M4's size in the same well. Every
-# pattern is common centroid along its row. The first pair sits above the second.
+# the pair's well bias, one unit of M4's size in the same well. Every pattern is
+# common centroid along its row. The first pair sits above the second.
 set lvt_pairs [list \
-    first  {F 4 5 F 4 5 5 4 F 5 4 F} 13.6 g4 w1 {4 {g4 x} 5 {x c} F {down1 w1}} \
-    second {F 7 6 F 7 F 6 7 F}       2.0  g6 w2 {6 {g6 c} 7 {c vref} F {down2 w2}}]
-count_units [lindex $lvt_pairs 1] {4 4 5 4 F 4}
-count_units [lindex $lvt_pairs 7] {6 2 7 3 F 4}
+    first  {4 5 4 5 F 5 4 5 4} 13.6 g4 w1 {4 {g4 x} 5 {x c} F {down1 w1}} \
+    second {F 7 6 7 6 7}       2.0  g6 w2 {6 {g6 c} 7 {c vref} F {down2 w2}}]
+count_units [lindex $lvt_pairs 1] {4 4 5 4 F 1}
+count_units [lindex $lvt_pairs 7] {6 2 7 3 F 1}
 set lvt [device pfet_01v8_lvt $lvt_unit topc 1 botc 0]
 
 foreach {pair pattern py gate well nets} $lvt_pairs {
@@ -925,20 +925,20 @@ foreach {pair gate} {first g4 second g6} {
 
 # WELL BIAS
 # Both copies sit in a column right of the lvt pairs: the split pairs at the bottom,
-# next to the quiet nets they sense, then the PMOS rows. The inverters that make
-# fire_on from fire are drawn with the start-up, so that fire stays short. The
-# quiet nets keep to tracks on the left of the column, and the lines that follow the
-# supply (rail, sense, pgate, pcas, fire_on) to tracks on the right.
+# next to the quiet nets they sense, then the PMOS rows. The quiet nets keep to
+# tracks on the left of the column, and the lines that follow the supply (sense,
+# pgate, pcas) to tracks on the right.
 set x_column [expr {$x_well_tracks + 1.0}]
 set track(well_vg1) [expr {$x_pairs - 0.6}]
 set track(well_ve) [expr {$x_pairs + 0.4}]
 set narrow [device nfet_01v8 $split_narrow topc 1 botc 0]
 set wide [device nfet_01v8 $split_wide topc 1 botc 0]
-set rail_p [device pfet_01v8 $rail_unit topc 1 botc 0]
+set sense_p [device pfet_01v8 $sense_unit topc 1 botc 0]
 set copy_p [device pfet_01v8 $mirror_unit topc 1 botc 0]
 set copy_c [device pfet_01v8 $cascode_unit topc 1 botc 0]
-set x_supply_tracks [expr {$x_column + 62.0}]
-foreach net {rail1 sense1 rail2 sense2 fire_on1 fire_on2 vss pcas vdd pgate} {
+# right of the column's rows and of the lower start-up row, which is the wider
+set x_supply_tracks [expr {max($x_column + 50.0, $x_pairs + 158.0)}]
+foreach net {sense1 sense2 vss pcas vdd pgate} {
     set track(right_$net) $x_supply_tracks
     set x_supply_tracks [expr {$x_supply_tracks + $track_pitch}]
 }
@@ -952,7 +952,7 @@ proc column_tracks {nets} {
     }
     return $tracks
 }
-set column_nets {c g6 w2 x g4 w1 split1 split2 rail1 sense1 rail2 sense2 fire_on1 fire_on2 pgate pcas vss vdd}
+set column_nets {c g6 w2 x g4 w1 split1 split2 sense1 sense2 pgate pcas vss vdd}
 
 # A row inside tap rings, one a well segment, each tied on its right to the vss
 # (p-tap) or vdd (n-well) track. kind is that of a row without segments. own gives
@@ -986,20 +986,19 @@ proc ringed_row {kind x y items below above {own {}}} {
 
 set y_column 5.0
 foreach {copy src gate} {2 c g6 1 x g4} {
-    set items [list [list mf_$copy $narrow rail$copy $src split$copy]]
+    set items [list [list mf_$copy $narrow vdd $src split$copy]]
     foreach k {1 2 3 4} { lappend items [list ms_${copy}_$k $wide sense$copy $gate split$copy] }
-    set row [ringed_row ptap $x_column $y_column $items [list split$copy sense$copy rail$copy] [list $src $gate]]
+    set row [ringed_row ptap $x_column $y_column $items [list split$copy sense$copy vdd] [list $src $gate]]
     set y_column [expr {[lindex [dict get $row ring] 3] + 1.5}]
 }
 foreach {copy well} {2 w2 1 w1} {
     set items [list \
-        [list mup_$copy $copy_p $well sense$copy rail$copy] \
+        [list mup_$copy $sense_p $well sense$copy vdd] \
         [list mminc_$copy $copy_c $well pcas min$copy] \
-        [list mmin_$copy $copy_p min$copy pgate rail$copy] \
-        [list msensed_$copy $copy_p sense$copy sense$copy rail$copy] \
-        [list mrail_$copy $rail_p rail$copy fire_on$copy vdd]]
+        [list mmin_$copy $copy_p min$copy pgate vdd] \
+        [list msensed_$copy $sense_p sense$copy sense$copy vdd]]
     set row [ringed_row nwell $x_column $y_column $items \
-        [list $well min$copy rail$copy sense$copy vdd] [list pgate sense$copy fire_on$copy pcas]]
+        [list $well min$copy sense$copy vdd] [list pgate sense$copy pcas]]
     set y_column [expr {[lindex [dict get $row ring] 3] + 1.8}]
 }
 
@@ -1008,9 +1007,9 @@ foreach {copy well} {2 w2 1 w1} {
 # holds the chain detectors, the lift and the pull-downs, next to the quiet nets they
 # watch (x, vref, g4 and g6 come up the tracks left of the well bias column, ve and
 # vg1 along the top of the deep n-well), and the replica of M3 in a p-well of its
-# own at vg1. The upper row holds the dead-core reference, the sense, the kicks, the
-# lag detector with its boost, and the inverters of both well bias copies. In each
-# channel a vss bus keeps the quiet nets apart from those that follow the supply.
+# own at vg1. The upper row holds the dead-core reference, the sense, the kicks and
+# the lag detector with its boost. In each channel a vss bus keeps the quiet nets
+# apart from those that follow the supply.
 # fire is kept short: every femtofarad from fire to ground takes from the lift that
 # Cfire gives it on the supply ramp, and 8 fF of it held the start-up of the first
 # drawing past 4 ms at slow_cold.
@@ -1097,20 +1096,12 @@ foreach {name w l drain gate source} {
     mkickc 0.42 1 pcas fire vss
     mkick 0.42 1 pgate fire ve
     msense 6 8 fire vg1 vss
-    minv1n_1 0.42 1 fire_b1 fire vss
-    minv2n_1 0.42 1 fire_on1 fire_b1 vss
-    minv1n_2 0.42 1 fire_b2 fire vss
-    minv2n_2 0.42 1 fire_on2 fire_b2 vss
 } { lappend items [list $name [fet nfet_01v8 $w $l] $drain $gate $source] }
 lappend items {*}[units mleak 4 $quarter leak vss vss]
 lappend items {segment nwell}
 foreach {name w l drain gate source} {
     mleakin 1 1 leak leak vdd
     mleakout 1 1 fire leak vdd
-    minv1p_1 0.42 1 fire_b1 fire vdd
-    minv2p_1 0.42 1 fire_on1 fire_b1 vdd
-    minv1p_2 0.42 1 fire_b2 fire vdd
-    minv2p_2 0.42 1 fire_on2 fire_b2 vdd
     mlagcopy_1 2 2.5 lag pgate_lag vdd
     mlagcopy_3 2 2.5 lag pgate_lag laghalf
     mlagcopy_2 2 2.5 laghalf pgate_lag vdd
@@ -1124,8 +1115,8 @@ lappend column_nets pgate_lag
 set x_riser(pgate) [expr {$x_startup - 1.2}]
 set x_riser(pcas) [expr {$x_startup - 2.2}]
 set row [ringed_row ptap $x_startup [expr {[lindex [dict get $lower_row ring] 3] + 1.8}] $items \
-    {fire leak boostlim laghalf ve | vss | lag boost fire_b1 fire_b2 fire_on1 fire_on2 | pgate | vdd | pcas} \
-    {fire vg1 | vss | fire_b1 fire_b2 boost lag leak pgate_lag} [array get x_riser]]
+    {fire leak boostlim laghalf ve | vss | lag boost | pgate | vdd | pcas} \
+    {fire vg1 | vss | boost lag leak pgate_lag} [array get x_riser]]
 set upper_row $row
 
 # Cfire over the upper row, where fire is, with the bottom plate dropped onto the
@@ -1287,7 +1278,7 @@ set y_plane_top [expr {$y_vdd_line + 0.4}]
 rect m1 [expr {$track(pgate) - 0.5}] [expr {$y_pgate_line - 2.0}] $x_plane_right $y_plane_top
 lassign [dict get $upper_row ring] x1 y1 x2 y2
 rect m1 [expr {$x2 + 1.0}] $y1 $x_plane_right $y_plane_top
-rect m1 [expr {$track(right_rail1) - 0.6}] [expr {$y_vss_line + 0.6}] $x_plane_right $y_plane_top
+rect m1 [expr {$track(right_sense1) - 0.6}] [expr {$y_vss_line + 0.6}] $x_plane_right $y_plane_top
 rect m1 [expr {[lindex $mirror_ring 2] + 0.6}] [expr {[lindex $sink_ring 3] + 1.0}] [expr {$track(pcas) + 0.5}] $y_plane_top
 for {set x [expr {$track(pgate) + 2.0}]} {$x < $x_plane_right - 1.0} {set x [expr {$x + 10.0}]} {
     via1 $x $y_vdd_line

@@ -87,16 +87,17 @@ Figures here are from development runs on the extracted reference, in a scratch 
 - **A probe through nestar is not translated.** signoff maps `v(xdut.x1.n)` to the extracted name only where xdut is the drawn cell itself. `v(xdut.xref.xstartup.fire)` through nestar is left as written, and ngspice finds no vector. The ref bench therefore instantiates `nestar_ref` and its next stages itself. Every bench of `signoff/nestar.toml` probes fire the other way, and function, itest and headroom also probe devices by name, which extraction renumbers.
 - **Wire loads inside a drawn cell.** `nestar_mirror` holds two ideal capacitors (Cwire_pgate, Cwire_pcas). LVS refuses a schematic with ideal elements before it compares anything, so `signoff/ref.toml` stays open on LVS until they leave the cell.
 - **Well junctions are capacitance only.** Magic's extraction for this kit gives the n-well, p-well and deep n-well junctions as capacitors (vdd to vg1 322 fF, c to vss 54 fF, part of vref to vss 58 fF), never as diodes. LVS compares devices one for one after merging parallel ones: a kit diode in the schematic with none drawn fails, and a drawn diode that the schematic lacks fails too (both tried on a small cell). The kit's diodes cannot stand for these junctions in the drawn cell, since a drawn diode_pw2nd or diode_pd2nw is a diffusion junction of its own. The well diodes therefore have to sit outside the cell that LVS compares, for example in a schematic-only cell next to `nestar_ref` in `nestar.spice`, with the areas and perimeters that `make layout` writes to `build/layout/nestar_ref_wells.txt`. Their capacitance is then counted twice in extracted runs, once by Magic and once by the diode model.
-- **The redrawn reference.** `layout/nestar_ref.tcl` now draws the netlists with the well bias and the start-up of this revision: 315.87 × 162.31 µm, 51266 µm² (`make layout`, and the figure nestar_ref.area_um2 of `signoff run signoff/ref.toml`). The well bias copies sit in a column right of the lvt pairs, and the start-up in two rows over the deep n-well, with room to the right. `make layout` also writes `build/layout/nestar_ref_wells.txt`, the area and perimeter of each n-well, p-well and deep n-well with its net.
+- **The redrawn reference.** `layout/nestar_ref.tcl` now draws the netlists with the well bias and the start-up of this revision: 311.87 × 158.10 µm, 49307 µm² (`make layout`, and the figure nestar_ref.area_um2 of `signoff run signoff/ref.toml`). The well bias copies sit in a column right of the lvt pairs, and the start-up in two rows over the deep n-well, with room to the right. `make layout` also writes `build/layout/nestar_ref_wells.txt`, the area and perimeter of each n-well, p-well and deep n-well with its net.
 - **Buses of the column met buses of the pairs.** The first LVS of the redrawn reference merged x with c and g6 with w1. The pair buses ran right to their tracks at the same heights at which the gate buses of the well bias rows ran left to theirs. The tracks are now ordered so that no pair bus passes the track of a row bus, and the rows start higher. In the same way the g6 link of the second pair overlapped the down1 bus of the sinks, and now meets its track at the height of its own sink bus.
 - **Rows side by side short their buses.** A start-up row placed right of another one took the other's buses through its own channel (fire to pgate, vdd to vss at the ring ties). Rows are stacked, and NMOS and PMOS devices of one row are segments with rings of their own under one pair of channels. Every n-well ring is tied at its top and every p-tap ring at its bottom.
 - **Buses packed into slots.** With one bus a net, the lower start-up row would have had 28 buses under it (counted from its netlist), about 20 µm of channel. Buses now share a slot where they do not overlap, and a vss bus in each channel keeps the quiet nets (x, xrep, vref, g4, g6, w1, w2, ve, vg1) apart from those that follow the supply.
 - **A vdd shield couples the supply into ve and vref.** The first extraction of the redraw gave 56 fF from vdd to ve and 48 fF from vdd to vref, mostly from the vdd buses that separated them from the mirror drains in every output channel, and from the metal 3 plane at vdd under their metal 4 tracks. Those buses and the plane are now at vss, and the extraction of `signoff run signoff/ref.toml` gives 20.7 fF and 15.1 fF. What is left is their buses over the mirror's n-well.
 - **A shield bus in a plane hole floats.** The vss buses next to ve in the mirror channels met the plane inside the hole cut for the ve via, and four floating buses coupled 9 fF each into ve. The plane now reaches back over the edge of the mirror, where those buses meet it.
 - **The deep n-well tie at ve is invisible to LVS.** The tie is a via from the ve lines onto the n-well ring of the deep n-well. No device terminal sits on the deep n-well, so LVS matches whatever the tie, and it matched while the replica's deep n-well was left floating by a via that missed its bus (found by reading the script). The extraction shows the tie: 444 fF from ve to vg1.
-- **fire wiring held back the first start-up.** With the start-up of the previous revision, the extracted reference had not released 4 ms after the ramp at slow_cold (fire 0.55 V, VREF 263 mV), and released between 6 and 10 ms in a longer development run. In that netlist, with the 8 fF from fire to ground replaced by 2 fF it released by 4 ms, and with 4 fF it had not. fire now stays within the upper start-up row, with Cfire over it. The start-up of this revision, drawn the same way, passes ref_vref at all five corners extracted (585.6 mV at slow_cold, 622.6 mV at fs_cold) with 11.3 fF from fire to ground.
+- **fire wiring held back the first start-up.** With the start-up of the previous revision, the extracted reference had not released 4 ms after the ramp at slow_cold (fire 0.55 V, VREF 263 mV), and released between 6 and 10 ms in a longer development run. In that netlist, with the 8 fF from fire to ground replaced by 2 fF it released by 4 ms, and with 4 fF it had not. fire now stays within the upper start-up row, with Cfire over it. The start-up of this revision, drawn the same way, passes ref_vref at all five corners extracted (583.0 mV at slow_cold, 588.5 mV at fs_cold) with 6.6 fF from fire to ground.
 - **Wiring from pgate to ground costs supply rejection.** In the extracted reference, pgate reaches the well bias column and the start-up, and had 48 fF to ground. PSRR at 1.4 V, tt, was −45.8 dB, and −50.9 dB with that one capacitor removed (psrr bench, scratch copy with a layout key). pgate and pcas now run over metal 1 at vdd outside the mirror's n-well, and the start-up's drains on them rise to their lines at its left end. PSRR was then −48.0 dB with 31 fF left, which a split extraction puts mostly in the mirror itself (13 fF) and the start-up row (5.5 fF). With the vdd separation of the next entry it is −47.5 dB (35 fF from pgate to ground). The schematic gives −56.4 dB.
-- **The extracted start-up is slow at the cold corners.** The startup bench on the extracted reference gave 7.28 % at slow_cold and 5.73 % at fs_cold 1 ms after the ramp, against 0.21 % and 0.66 % on the schematic. In the slow_cold netlist, removing every capacitor on pgate gave 2.9 %, removing only the 79 fF between pgate and pcas 4.7 %, and removing all wiring capacitance 0.75 %. The metal 1 planes under pgate cost 0.2 % (7.05 % without them). pgate and pcas are now kept apart by vdd everywhere (a vdd bus between rows of the mirror, a vdd track between their tracks, a vdd line between their lines), which leaves 8.4 fF between them and gives 5.38 % at slow_cold and 3.95 % at fs_cold. What is left is spread over the wells of the lvt pairs (2.4 % at slow_cold), pgate (2.1 %) and the core nets (1.9 %), and is the settling of the core loop, which the layout cannot remove.
+- **The extracted start-up is slow at the cold corners.** The startup bench on the extracted reference gave 7.28 % at slow_cold and 5.73 % at fs_cold 1 ms after the ramp, against 0.21 % and 0.66 % on the schematic. In the slow_cold netlist, removing every capacitor on pgate gave 2.9 %, removing only the 79 fF between pgate and pcas 4.7 %, and removing all wiring capacitance 0.75 %. The metal 1 planes under pgate cost 0.2 % (7.05 % without them). pgate and pcas are now kept apart by vdd everywhere (a vdd bus between rows of the mirror, a vdd track between their tracks, a vdd line between their lines), which leaves 8.4 fF between them and gave 5.38 % at slow_cold and 3.95 % at fs_cold. What was left was spread over the wells of the lvt pairs (2.4 % at slow_cold), pgate (2.1 %) and the core nets (1.9 %). With the well servo of this revision, whose floor devices are one unit and whose wells are smaller, the extracted reference gives 1.70 % at slow_cold and 6.62 % at fs_cold, against 0.79 % and 0.47 % on the schematic.
+- **The psrr bench refuses the extracted reference at tt.** With the well servo of this revision, the operating point that the psrr bench takes after its transient lands in the zero-current state of the extracted netlist (VREF −2.8 mV against 593.7 mV in the transient), so the bench prints its failing figure. The schematic gives −56.4 dB, and the extracted netlist of the previous well servo gave −47.5 dB.
 
 ## Start-up
 
