@@ -90,7 +90,7 @@ Figures here are from development runs on the extracted reference, in a scratch 
 - **The redrawn reference.** `layout/nestar_ref.tcl` now draws the netlists with the well bias and the start-up of this revision: 311.87 × 158.10 µm, 49307 µm² (`make layout`, and the figure nestar_ref.area_um2 of `signoff run signoff/ref.toml`). The well bias copies sit in a column right of the lvt pairs, and the start-up in two rows over the deep n-well, with room to the right. `make layout` also writes `build/layout/nestar_ref_wells.txt`, the area and perimeter of each n-well, p-well and deep n-well with its net.
 - **Buses of the column met buses of the pairs.** The first LVS of the redrawn reference merged x with c and g6 with w1. The pair buses ran right to their tracks at the same heights at which the gate buses of the well bias rows ran left to theirs. The tracks are now ordered so that no pair bus passes the track of a row bus, and the rows start higher. In the same way the g6 link of the second pair overlapped the down1 bus of the sinks, and now meets its track at the height of its own sink bus.
 - **Rows side by side short their buses.** A start-up row placed right of another one took the other's buses through its own channel (fire to pgate, vdd to vss at the ring ties). Rows are stacked, and NMOS and PMOS devices of one row are segments with rings of their own under one pair of channels. Every n-well ring is tied at its top and every p-tap ring at its bottom.
-- **Buses packed into slots.** With one bus a net, the lower start-up row would have had 28 buses under it (counted from its netlist), about 20 µm of channel. Buses now share a slot where they do not overlap, and a vss bus in each channel keeps the quiet nets (x, xrep, vref, g4, g6, w1, w2, ve, vg1) apart from those that follow the supply.
+- **Buses packed into slots.** With one bus a net, the lower start-up row would have had 25 buses under it and 10 over it (counted from its netlist), about 25 µm of channel. Buses now share a slot where they do not overlap, and a vss bus in each channel keeps the quiet nets (x, xrep, vref, g4, g6, w1, w2, ve, vg1) apart from those that follow the supply.
 - **A vdd shield couples the supply into ve and vref.** The first extraction of the redraw gave 56 fF from vdd to ve and 48 fF from vdd to vref, mostly from the vdd buses that separated them from the mirror drains in every output channel, and from the metal 3 plane at vdd under their metal 4 tracks. Those buses and the plane are now at vss, and the extraction of `signoff run signoff/ref.toml` gives 20.7 fF and 15.1 fF. What is left is their buses over the mirror's n-well.
 - **A shield bus in a plane hole floats.** The vss buses next to ve in the mirror channels met the plane inside the hole cut for the ve via, and four floating buses coupled 9 fF each into ve. The plane now reaches back over the edge of the mirror, where those buses meet it.
 - **The deep n-well tie at ve is invisible to LVS.** The tie is a via from the ve lines onto the n-well ring of the deep n-well. No device terminal sits on the deep n-well, so LVS matches whatever the tie, and it matched while the replica's deep n-well was left floating by a via that missed its bus (found by reading the script). The extraction shows the tie: 444 fF from ve to vg1.
