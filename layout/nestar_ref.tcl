@@ -1074,6 +1074,9 @@ set row [ringed_row ptap $x_startup $y_lower_row $items \
      low lowdiode high highdiode lift liftgate pull vdd} \
     {vg1 x xrep | vss | lowdiode low highdiode high lift liftgate pull}]
 set lower_row $row
+if {[lindex [dict get $row ring] 2] > $track(right_sense1) - 1.5} {
+    error "the lower start-up row reaches the tracks of the right column"
+}
 
 # The replica's p-well ring is tied where the vg1 bus crosses it, and its deep n-well
 # ring where the ve bus does.
