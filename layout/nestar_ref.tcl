@@ -2,7 +2,7 @@
 # Unit sizes in um. Each array's unit pattern is drawn row by row in its own section
 # below, one letter a unit, with the letters listed beside it.
 set mirror_unit   {w 4 l 10}      ;# PMOS mirror unit, also the well bias floor copy
-set sense_unit    {w 4 l 2}       ;# well bias pull-up and its sense diode
+set sense_unit    {w 4 l 1}       ;# well bias pull-up and its sense diode
 set cascode_unit  {w 4 l 0.5}     ;# its cascode
 set stack_unit    {w 1 l 8}       ;# cascode bias stack, six in series
 set sink_unit     {w 6 l 8}       ;# NMOS sink unit: M1, M8, M10, M11, sinks and tails

@@ -96,9 +96,9 @@ Figures here are from development runs on the extracted reference, in a scratch 
 - **The deep n-well tie at ve is invisible to LVS.** The tie is a via from the ve lines onto the n-well ring of the deep n-well. No device terminal sits on the deep n-well, so LVS matches whatever the tie, and it matched while the replica's deep n-well was left floating by a via that missed its bus (found by reading the script). The extraction shows the tie: 444 fF from ve to vg1.
 - **fire wiring held back the first start-up.** With the start-up of the previous revision, the extracted reference had not released 4 ms after the ramp at slow_cold (fire 0.55 V, VREF 263 mV), and released between 6 and 10 ms in a longer development run. In that netlist, with the 8 fF from fire to ground replaced by 2 fF it released by 4 ms, and with 4 fF it had not. fire now stays within the upper start-up row, with Cfire over it. The start-up of this revision, drawn the same way, passes ref_vref at all five corners extracted (583.0 mV at slow_cold, 588.5 mV at fs_cold) with 6.6 fF from fire to ground.
 - **Wiring from pgate to ground costs supply rejection.** In the extracted reference, pgate reaches the well bias column and the start-up, and had 48 fF to ground. PSRR at 1.4 V, tt, was −45.8 dB, and −50.9 dB with that one capacitor removed (psrr bench, scratch copy with a layout key). pgate and pcas now run over metal 1 at vdd outside the mirror's n-well, and the start-up's drains on them rise to their lines at its left end. PSRR was then −48.0 dB with 31 fF left, which a split extraction puts mostly in the mirror itself (13 fF) and the start-up row (5.5 fF). With the vdd separation of the next entry it is −47.5 dB (35 fF from pgate to ground). The schematic gives −56.4 dB.
-- **The extracted start-up is slow at the cold corners.** The startup bench on the extracted reference gave 7.28 % at slow_cold and 5.73 % at fs_cold 1 ms after the ramp, against 0.21 % and 0.66 % on the schematic. In the slow_cold netlist, removing every capacitor on pgate gave 2.9 %, removing only the 79 fF between pgate and pcas 4.7 %, and removing all wiring capacitance 0.75 %. The metal 1 planes under pgate cost 0.2 % (7.05 % without them). pgate and pcas are now kept apart by vdd everywhere (a vdd bus between rows of the mirror, a vdd track between their tracks, a vdd line between their lines), which leaves 8.4 fF between them and gave 5.38 % at slow_cold and 3.95 % at fs_cold. What was left was spread over the wells of the lvt pairs (2.4 % at slow_cold), pgate (2.1 %) and the core nets (1.9 %). With the well servo of this revision, whose floor devices are one unit and whose wells are smaller, the extracted reference gives 1.70 % at slow_cold and 6.62 % at fs_cold, against 0.79 % and 0.47 % on the schematic.
+- **The extracted start-up is slow at the cold corners.** The startup bench on the extracted reference gave 7.28 % at slow_cold and 5.73 % at fs_cold 1 ms after the ramp, against 0.21 % and 0.66 % on the schematic. In the slow_cold netlist, removing every capacitor on pgate gave 2.9 %, removing only the 79 fF between pgate and pcas 4.7 %, and removing all wiring capacitance 0.75 %. The metal 1 planes under pgate cost 0.2 % (7.05 % without them). pgate and pcas are now kept apart by vdd everywhere (a vdd bus between rows of the mirror, a vdd track between their tracks, a vdd line between their lines), which leaves 8.4 fF between them and gave 5.38 % at slow_cold and 3.95 % at fs_cold. What was left was spread over the wells of the lvt pairs (2.4 % at slow_cold), pgate (2.1 %) and the core nets (1.9 %). With the well servo of this revision (floor devices of one unit, smaller wells, a 4/1 µm sense copy), the extracted reference gives 2.44 % at slow_cold and 7.01 % at fs_cold, against 0.004 % and 0.17 % on the schematic.
 - **Detectors beside their loads did not help.** Splitting the lower start-up row so that each chain detector sat next to its PMOS loads (the high detector's nodes had taken 5 % of the fs_cold error in a capacitor-removal run) gave 7.71 % at slow_cold and 7.53 % at fs_cold on the extracted reference, against 1.70 % and 6.62 % with the loads at the end of the row. The error moves both ways with the parasitics of the detectors and the lift, so the row order was kept.
-- **The psrr bench refuses the extracted reference at tt.** With the well servo of this revision, the operating point that the psrr bench takes after its transient lands in the zero-current state of the extracted netlist (VREF −2.8 mV against 593.7 mV in the transient), so the bench prints its failing figure. The schematic gives −56.4 dB, and the extracted netlist of the previous well servo gave −47.5 dB.
+- **The psrr bench refuses the extracted reference.** With the well servo of this revision, the operating point that the psrr bench takes after its transient is not the live state of the extracted netlist: VREF 306.5 mV against 593.7 mV in the transient at tt, −0.8 mV against 583.5 mV at slow_cold, and at fs_cold 566.5 mV against a transient still at 597.1 mV. The bench therefore prints its failing figure at all three. The schematic gives −56.3 dB at tt and −48.1 dB at slow_cold and is refused at fs_cold, and the extracted netlist of the previous well servo gave −47.5 dB at tt.
 
 ## Start-up
 
