@@ -16,7 +16,6 @@ Rsel0_down test_sel0 0 1k
 
 * BLOCKS AS IN NESTAR, LOOP OPEN
 Xref vdd 0 vref ve vg1 icopy nestar_ref
-Xwells 0 ve vg1 nestar_wells
 Xmux vdd 0 vref ve vg1 bufin icopy itest sel_vref sel_ve sel_vg1 copy_en tap nestar_mux
 Xbuffer vdd 0 bufin inn atest buf_en tap nestar_buffer
 Xlogic vdd 0 test_en test_sel1 test_sel0 sel_vref sel_ve sel_vg1 copy_en buf_en nestar_logic

@@ -401,11 +401,15 @@ proc figures::bench_line {folder} {
 proc figures::bench_psrr {folder} {
     set names {psrr_100hz_db}
     set reason [alive_file $folder]
-    if {$reason eq ""} { set reason [operating_point_reason $folder] }
     if {$reason ne ""} { emit_failing $names $reason; return }
-    set path [file join $folder psrr.dat]
-    set table [read_table $path]
-    emit psrr_100hz_db [db_at [column $table frequency $path] [column $table gain_db $path] 100]
+    set path [file join $folder ripple.dat]
+    set parts [read_pairs $path]
+    foreach name {vdd_sin_v vdd_cos_v vref_sin_v vref_cos_v} { set $name [pair $parts $name $path] }
+    set supply [expr {hypot($vdd_sin_v, $vdd_cos_v)}]
+    set output [expr {hypot($vref_sin_v, $vref_cos_v)}]
+    if {$supply <= 0} { error "$path: no ripple on the supply" }
+    if {$output <= 0} { error "$path: no 100 Hz part in VREF" }
+    emit psrr_100hz_db [expr {20.0 * log10($output / $supply)}]
 }
 
 proc figures::bench_current {folder} {

@@ -2,7 +2,6 @@ NESTAR reference: VREF of the drawn nestar_ref in normal mode, loaded by the blo
 .include cells/nestar_mux.spice
 .include cells/nestar_buffer.spice
 .include cells/nestar_logic.spice
-.include cells/nestar_wells.spice
 
 Vsupply supply 0 PWL(0 0 100u {vdd})
 Rsupply supply vdd 10
@@ -16,7 +15,6 @@ Rsel0 test_sel0 0 1k
 * Connected as in cells/nestar.spice. nestar_ref is instantiated here rather than
 * through nestar, so that its inner nets can be probed by their schematic names.
 Xdut vdd 0 vref ve vg1 icopy nestar_ref
-Xwells 0 ve vg1 nestar_wells
 Xmux vdd 0 vref ve vg1 bufin icopy itest sel_vref sel_ve sel_vg1 copy_en tap nestar_mux
 Xbuffer vdd 0 bufin atest atest buf_en tap nestar_buffer
 Xlogic vdd 0 test_en test_sel1 test_sel0 sel_vref sel_ve sel_vg1 copy_en buf_en nestar_logic

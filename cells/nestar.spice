@@ -2,7 +2,6 @@
 
 * BLOCKS
 xref vdd vss vref ve vg1 icopy nestar_ref
-xwells vss ve vg1 nestar_wells
 xmux vdd vss vref ve vg1 bufin icopy itest sel_vref sel_ve sel_vg1 copy_en tap nestar_mux
 * The follower loop is closed here, so that a stability bench can open it in its own copy of this cell.
 xbuffer vdd vss bufin atest atest buf_en tap nestar_buffer

@@ -31,12 +31,12 @@ The plan was worked through by hand against the requirements, concrete case by c
      - A start-up that latches its release leaves the core dead after a supply dip. Pulling only the mirror gate starts nothing while the cascode bias branch is dead. A large ibias device on a core gate line slows the loop to 0.4 to 1 ms at slow_cold.
      - serious
      - Static start-up that fires whenever the core is off and pulls both the mirror gate and the cascode bias line. ibias is a small copy switched at its drain. Every loop node settles with τ ≤ 150 µs.
-     - startup row (five corners); startup_ramp_10ms, startup_dip, startup_step_down and startup_step_up rows (startup_cases bench)
+     - startup row (five corners); startup_ramp_10ms, startup_dip, startup_step_down and startup_step_up rows (startup_cases bench); planted fault fault_startup
    * - 5
      - A bench can pass on a dead core: two zeros compare equal, 1 nA meets the current limit, and an operating point with no current reads −46 dB of supply rejection.
      - serious
      - Every bench starts from a supply ramp and prints a failing figure unless the supply current is at least 20 % of its typical value, the start-up has released and VREF is between 350 and 650 mV. Benches that sweep in DC or AC check that the sweep agrees with the live transient.
-     - bench/figures.tcl and its tests; a planted fault that disables the start-up (*not built*)
+     - bench/figures.tcl and its tests; the planted fault fault_startup (the kick device's source on vdd instead of ve), which must fail the startup row
    * - 6
      - Entering test mode or changing selection dumps charge on the core. bufin held at a rail and switched onto VE pulls VE down by about 0.36 V, going from VE to VG1 briefly closes two switches, and switching ibias at its gate pulls the mirror line down.
      - serious
@@ -46,7 +46,7 @@ The plan was worked through by hand against the requirements, concrete case by c
      - Three corners miss the worst cases: the core current spans about 0.2 times (fs, cold) to 6 times (sf, hot) its typical value.
      - serious
      - Five corners: tt, slow_cold, fast_hot, fs_cold and sf_hot. The remaining crossings are run once outside CI.
-     - every row at five corners; ``make crossings`` (*not built*)
+     - every row at five corners; ``make crossings``, recorded in ``doc/crossings.md``
    * - 8
      - With K1 = 4 and VE near 0.6 V the core draws 41 to 56 nA against a 30 nA share of the budget.
      - minor
@@ -77,3 +77,80 @@ The plan was worked through by hand against the requirements, concrete case by c
      - serious
      - The copy is a cascoded unit output, and a row holds it against the core unit current at both ends of its compliance.
      - itest_copy row at every corner (itest bench, itest at 0 V and at vdd − 0.4 V)
+
+The first whole circuit was then read again (cells, benches, pending list, design notes) and short decks were run on its schematic at gmin = 1e-15: VREF held by a source from 0.3 V to the supply, a 3 pC charge kick into VREF, and a fresh start-up at 0, 10 … 70 °C at 1.8 V that read every core node. The rows from 23 on came up while the reference was drawn and extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 14
+     - A second state with VREF high that the start-up cannot see. With VREF held between 0.65 and 1.7 V the circuit pulls back only 1.1 to 1.5 unit currents at tt. M3 is off there, x follows VREF, and the chain sinks 8 units against the 7 of the VREF source, so one unit of mismatch or leakage makes the state stable. A 3 pC kick into VREF took 12 ms to recover at tt.
+     - serious
+     - The start-up watches the chain as well as the core current. A replica of x beside the core compares with x, and while the chain sits high it pulls VREF, g4 and g6 down through paths limited to a few unit currents, which are off in normal operation.
+     - restore row (least restoring current outside ±50 mV, every corner) and kick row (error 1 ms after 3 pC, every corner); mismatch bench fails a sample in any state but the live one
+   * - 15
+     - The temperature coefficient at ss, ff and sf is a first-order slope, not a device leaving saturation. The lvt pairs are not deep enough in weak inversion at the fast-NMOS corners, so their PTAT slope falls to 73 to 85 % of the ideal k/q·ln(ratio).
+     - serious
+     - Each lvt pair's n-well is held by a servo that raises it until the upper device has about six thermal voltages of VSG, and otherwise leaves it at the pair's source. M4 and M5 are four units each.
+     - tc row at five corners; per-corner slope table in the core design note (``make slopes``)
+   * - 16
+     - At fs M4 leaves saturation from 20 °C up (VSG4 from 75 mV to 15 mV), and at 70 °C the chain sits in the state of row 14 with the start-up firing. The lvt VSG moves about 0.3 V between fs hot and sf cold at a fixed size, more than the window of the upper devices.
+     - serious
+     - The well servo of row 15 keeps VSG of M4 and M6 near six thermal voltages at every process and temperature, so the window no longer depends on the lvt corner.
+     - tc and headroom rows at five corners
+   * - 17
+     - The start-up fires in normal operation at fs between 50 and 60 °C, and at sf_hot it releases before the core has started. Its reference is lvt leakage, which follows the PMOS corner while the core follows the NMOS one.
+     - serious
+     - The start-up's reference is NMOS leakage mirrored onto ``fire``, so it follows the NMOS corner and temperature of the sense device. A lag detector boosts the mirror gate while the sink current runs ahead of it after a dip.
+     - startup row and startup_cases rows (ramp 10 ms, dip, steps) at five corners; tc bench checks the release at every temperature; planted fault fault_startup
+   * - 18
+     - The test buffer's random offset is 10.8 mV (1σ) against the 5 mV limit on the test pin, which the corner rows cannot show.
+     - serious
+     - Input pair and load mirrors sized for offset by area. The offset bench then gave 1.18 mV (1σ) and a worst case of 2.42 mV over 50 samples at tt.
+     - test_pin_mismatch row (offset bench, 50 samples at tt)
+   * - 19
+     - test_en and test_sel have no on-chip pull-down, so an open pin in the always-on domain can float high and enable the buffer.
+     - serious
+     - A weak pull-down cell (nestar_pulldown, 0.5/20 µm) on each test pin. It draws nothing while the pin is low.
+     - open_pins_current, open_pins_level and open_pins_atest rows (open_pins bench, every corner)
+   * - 20
+     - The reference loop settles with a time constant of 0.3 to 1 ms at slow_cold and fs_cold, which left VREF 0.77 mV off 1 ms after entering test mode at fs_cold.
+     - minor
+     - The buffer no longer takes its bias from the reference and its input kick was reduced, so entering test mode disturbs VREF by at most 0.34 mV (fs_cold). The loop itself is still slower than the 150 µs budget.
+     - test_vref_shift row at five corners; the settling budget stays in ``signoff/pending``
+   * - 21
+     - The n-wells of the lvt pairs and the deep n-well of M2 and M3 have no junction in the schematic, so their leakage at 70 °C is unchecked.
+     - minor
+     - The deep n-wells are tied to ve, and make layout lists every well's drawn area and perimeter. The kit's subcircuit diodes of the deep n-well junctions, in a cell beside nestar_ref, slowed every transient more than 30 times and were taken out; the leakage stays open with a hand estimate of 24 to 97 pA at 70 °C.
+     - ``dnw_junction`` in ``signoff/pending``; design notes, section Extraction and junctions
+   * - 22
+     - The core and mirror netlists were typed out by a Tcl netlist writer, while the style is a hand-written subcircuit against which a drawn cell is checked.
+     - minor
+     - Hand-written netlists, one matched unit an instance, and the writer removed.
+     - LVS of nestar_ref (signoff/ref.toml)
+   * - 23
+     - The deep n-well of M2 and M3 tied to vdd couples the supply into vg1 through about 320 fF of junction. The extracted reference lost about 9 dB of supply rejection at 1.4 V against the schematic.
+     - serious
+     - The deep n-well is tied to ve, which follows the core rather than the supply.
+     - psrr row at five corners, extracted (ripple bench)
+   * - 24
+     - Ideal wire loads on pgate and pcas in the mirror netlist stopped LVS before it compared, and probes of nets and devices inside the children of nestar_ref do not survive a flat extraction.
+     - minor
+     - Wire loads come from the extraction alone. The benches read nets of nestar_ref and its ports only, and the unit current from a copy of the M1 unit in the bench.
+     - LVS of nestar_ref; every row simulated on the extracted reference
+   * - 25
+     - The well servo lifted the wells only after the start-up released, and the rising wells dragged g4 and g6 up through the lvt gate capacitance. At slow_cold VREF was 9.8 % high at 1.5 ms after the ramp, line and PSRR made no figure, and entering test mode moved VREF by 5.16 mV.
+     - serious
+     - The servo runs while the start-up fires, so the wells climb with the chain. Its sense copy is 4/1 µm and its floor device a quarter of M4.
+     - startup row, with VREF read over the whole waveform; line, psrr and test_vref_shift rows at slow_cold
+   * - 26
+     - At fs_cold the wells still need about 0.3 V after release at one unit current net, and a faster servo rings into the high state, because a rising well first pushes VSG of M4 the wrong way through the gate coupling. VREF peaks 5.3 % high at 2 ms after the ramp, and line, PSRR, tc and the test-mode shift make no figure or miss there.
+     - serious
+     - None yet. Ten variants of the servo and the start-up are recorded in the design notes; a different well target per process or a well sense that does not couple into the gate lines is left.
+     - line, psrr, tc, test_vref_shift and settling rows, pending at fs_cold

@@ -144,3 +144,8 @@ The first two rows had the kick at 3 ms, where fs_cold was still settling from i
 - **Why fs_cold is still slow.** At fs the servo has to lift the wells 0.29 V above x after the kick, at one unit current net (about 0.17 nA) into about a picofarad. A servo made faster by shorter tail and pull-down devices, or by a pull-up copy of 2 or 3, rang into the high state, because the gate-to-well coupling answers a rising well first with a falling VSG4. By hand analysis this is a right-half-plane zero near (n − 1)·gm4 over the gate-to-well capacitance, so the servo cannot be much faster than it is. Wider devices that double its currents move the well target instead. Lifting the wells before release, with one pull-down unit switched off while firing, brought VREF at 3 ms to within 6 to 9 mV but left it 2.8 to 5.0 % high at 1.1 ms, which fails the startup row. Line, PSRR and tc at fs_cold therefore still make no figure, and the startup row there is met at 1.1 ms while VREF peaks 5.3 % high at 2.05 ms.
 - **A lower well target shortens the lift but eats the window.** With the gate-side device Ms at 16/8 µm (half the ratio) the target fell to VSG4 = 92 mV at fs_cold and 115.5 mV at fast_hot, and VREF at fs_cold peaked 2.8 % high and was 7.8 mV off at 3 ms. At 8/8 µm VSG4 was 70 mV at fs_cold, below 3φt (70.6 mV), and VREF was still 2.1 mV off at 3 ms, against the 1 mV that the psrr bench allows. Both took slow_cold to 2.1 to 2.2 % from 1.1 ms on (development decks). Not kept. Even at the edge of saturation the servo cannot bring fs_cold to its settled state by 3 ms.
 - **Entering test mode at the cold corners.** The testmode bench enters test mode after the start-up, so its VREF shift carried the start-up tail. Before the servo change it read 5.16 mV at slow_cold and 63.1 mV at fs_cold, and with the kept version 0.203 mV and 21.2 mV (signoff sim testmode, schematic). tt, fast_hot and sf_hot stay at 0.009 to 0.020 mV.
+
+## Extraction and junctions
+
+- **Well diodes of the kit as a cell beside the reference.** A cell with the kit's well junctions at the drawn areas (deep n-well to substrate, p-well to deep n-well, n-well to substrate), placed beside nestar_ref in `nestar.spice`, could not be simulated as written. The simulation calls every kit device as a subcircuit, and the kit's discrete well-junction diodes are plain diode models, so ngspice stopped with "unknown subckt". The model set the simulation uses has subcircuit forms for the deep n-well junctions (ps2dn, pw2dn) but none for an n-well to substrate. With the two deep n-well diodes at 3156 µm² and 2861 µm², the function bench at tt had not finished after 15 minutes against about 30 s without them, and tc at sf_hot and buffer_loop at tt did not finish either (signoff sim, schematic, stopped by hand). The cell was removed. The leakage stays in `signoff/pending` with a hand estimate.
+- **The small-signal operating point of the extracted reference is not the live one.** The psrr bench compares its operating point with the live transient. On the extracted reference the operating point at tt landed at VREF 306.5 mV, and 387 and 402 mV with node sets at the typical live voltages on every net of nestar_ref, while the transient was live at 593.7 mV (psrr bench, extracted, tt). Source stepping and gmin stepping both failed (development operating-point decks of the same netlist). The buffer_loop bench, which does the same for each selection, refused one of its three selections at tt. The psrr bench now reads the rejection from the live transient instead: a 10 mV, 100 Hz ripple on the supply from 3 ms, and the 100 Hz parts of the supply and of VREF over the period from 13 to 23 ms, found by correlation after each mean and a straight drift are taken off. The loop-gain bench still rests on a small-signal run.
