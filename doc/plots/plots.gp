@@ -9,7 +9,7 @@ set key outside right
 
 # VREF AGAINST TEMPERATURE
 set output 'doc/plots/vref_temperature.png'
-set title 'VREF against temperature at 1.8 V (tc bench, schematic)'
+set title 'VREF against temperature at 1.8 V (tc bench, extracted reference)'
 set xlabel 'temperature (°C)'
 set ylabel 'VREF (mV)'
 set yrange [520:660]
@@ -18,7 +18,7 @@ plot for [corner in corners] sprintf('%s/tc/%s_vdd_1.8/tc.dat', runs, corner) \
 
 # START-UP
 set output 'doc/plots/startup.png'
-set title 'VREF after a 100 us supply ramp (startup bench, schematic)'
+set title 'VREF after a 100 us supply ramp (startup bench, extracted reference)'
 set xlabel 'time (ms)'
 set ylabel 'VREF (mV)'
 set xrange [0:2]

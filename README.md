@@ -1,90 +1,122 @@
 # NESTAR
 
-NESTAR is the always-on voltage reference of the sleep domain of a sub-GHz radio, on SKY130. It is a resistorless sub-bandgap reference that draws about 25 nA from the raw battery rail (1.4 to 1.95 V) and holds VREF near 0.6 V from 0 to 70 °C. A buffered test mode lets the production tester read VE, VG1 or VREF on one pin and a 1:1 copy of the core current on another. There is no trim, so every figure is untrimmed.
+NESTAR is the always-on voltage reference of the sleep domain of a sub-GHz radio, on SKY130. It is a resistorless sub-bandgap reference that draws about 34 nA from the raw battery rail (1.4 to 1.95 V) and holds VREF near 0.6 V from 0 to 70 °C. A buffered test mode lets the production tester read VE, VG1 or VREF on one pin and a 1:1 copy of the core current on another. There is no trim, so every figure is untrimmed.
 
-The core is the self-cascode sub-bandgap circuit of *Resistorless sub-bandgap voltage reference with self-cascode PTAT and BJT bias* (Sections II and III). The emitter voltage of a vertical PNP is divided by two stacked subthreshold NMOS devices, which also set its bias through a mirror of gain K1. Three self-cascode PTAT pairs, one NMOS and two PMOS, add a PTAT voltage on top with current reuse. The sizing is worked in `doc/core_design.md`.
+The core is the self-cascode sub-bandgap circuit of *Resistorless sub-bandgap voltage reference with self-cascode PTAT and BJT bias* (Sections II and III), sized for SKY130. The emitter voltage of a vertical PNP is divided by two stacked subthreshold NMOS devices, which also set its bias through a mirror of gain K1. Three self-cascode PTAT pairs, one NMOS and two lvt PMOS, add a PTAT voltage on top with current reuse. A servo holds the n-well of each lvt pair so that its upper device stays about six thermal voltages into weak inversion at every process. The sizing is worked in `doc/core_design.md`.
 
 ## Block diagram
 
 ```
- vdd ─┬──────────────────────┬──────────────────┬───────────────┐
-      │                      │                  │               │
- ┌────┴──────────────┐  ve  ┌┴───────────────┐ ┌┴────────────┐  │
- │ nestar_ref        ├─────►│ nestar_mux     │ │nestar_buffer│  │
- │  core  (Q1,M1-M7) │ vg1  │ 3 TGs → bufin ─┼►│ Miller 2-st.├──┼──► atest
- │  mirror network   ├─────►│                │ │ follower    │  │
- │  start-up         │ vref │ itest switch ──┼─┼─────────────┼──┼──► itest
- │                   ├──┬──►│                │ └──────▲──────┘  │
- │                   │icopy►│                │        │ibias    │
- │                   ├ibias─┼────────────────┼────────┘         │
- └───────────────────┘  │   └──────▲─────────┘                  │
-                        │          │ sel_*, copy_en, buf_en      │
-   vref ◄───────────────┘   ┌──────┴────────┐                   │
-                            │ nestar_logic  │◄── test_en, test_sel[1:0]
-                            └───────────────┘
+ vdd ──┬─────────────────────────┬──────────────────┬───────────────────┐
+       │                         │                  │                   │
+ ┌─────┴─────────────────┐  ve  ┌┴───────────────┐ ┌┴────────────────┐  │
+ │ nestar_ref            ├─────►│ nestar_mux     │ │ nestar_buffer   │  │
+ │  core (Q1, M1 to M7)  │ vg1  │ 3 TGs → bufin ─┼►│ two-stage       ├──┼──► atest
+ │  mirror network       ├─────►│                │ │ follower, own   │  │
+ │  well servos (2)      │ vref │ tap ───────────┼►│ bias, input cut │  │
+ │  start-up             ├──┬──►│                │ └──────▲──────────┘  │
+ │  (drawn, extracted)   │  │   │ itest switch ──┼────────┼─────────────┼──► itest
+ │                       ├icopy►│                │        │ buf_en      │
+ └──┬────────────────────┘  │   └──────▲─────────┘        │             │
+    │ w1 w2 ve vg1          │          │ sel_*, copy_en   │             │
+ ┌──┴──────────┐            │   ┌──────┴──────────────────┴┐            │
+ │ nestar_wells│   vref ◄───┘   │ nestar_logic             │◄── test_en, test_sel[1:0]
+ │ well diodes │                └──────────────────────────┘    (nestar_pulldown on each)
+ └─────────────┘
 ```
+
+| Port | Direction | Function |
+|---|---|---|
+| vdd, vss | supply | battery rail, 1.4 to 1.95 V |
+| vref | output | reference, about 0.6 V, high impedance |
+| test_en | input | test mode when high; pulled down on chip |
+| test_sel1, test_sel0 | input | 0 VREF, 1 VE, 2 VG1, 3 VREF on atest; pulled down on chip |
+| atest | output | buffered test pin, high impedance in normal mode |
+| itest | output | 1:1 copy of the core unit current in test mode |
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet), from the CI run `signoff run signoff/nestar.toml` of this revision at the five corners: tt (1.8 V, 27 °C), slow_cold (ss, 1.4 V, 0 °C), fast_hot (ff, 1.95 V, 70 °C), fs_cold (fs, 1.4 V, 0 °C) and sf_hot (sf, 1.95 V, 70 °C). Rows that are not met are listed with their reasons in `signoff/pending`.
+Every figure below is from the CI run (`.ci/run` on a clean clone with an empty HOME) of this revision, 678 s of wall time on 8 cores, with `nestar_ref` simulated from its extracted layout and the other blocks from their schematics. The corners are tt (1.8 V, 27 °C), slow_cold (ss, 1.4 V, 0 °C), fast_hot (ff, 1.95 V, 70 °C), fs_cold (fs, 1.4 V, 0 °C) and sf_hot (sf, 1.95 V, 70 °C). `signoff run signoff/nestar.toml` ends in SIGNOFF OPEN: every row not met is listed with its reason and attempts in `signoff/pending`. `signoff run signoff/ref.toml` ends in SIGNOFF PASS.
 
-| Row | Limit | tt | Worst corner | Status |
+| Row | Limit | tt | Other corners | Status |
 |---|---|---|---|---|
-| VREF after start-up | 350 to 650 mV | 598.3 mV | 566.5 (fs_cold) to 625.3 mV (sf_hot) | met |
-| Temperature coefficient, box, 0 to 70 °C, 1.8 V | ≤ 60 ppm/°C | 24.9 | 108.6 (sf_hot); fs_cold leaves its window above 60 °C | met at tt only |
-| Line sensitivity, 1.4 to 1.95 V | ≤ 3000 ppm/V | 514 | 677 (fs_cold) | met |
-| Supply rejection at 100 Hz, 1.4 V | ≤ −45 dB | −60.2 | −47.1 (fs_cold) | met |
-| Supply current, normal mode, 1.8 V, 27 °C | ≤ 100 nA | 24.6 nA | tt only | met |
-| VREF error 1 ms after a 100 µs ramp | ≤ 1 % | 0.002 % | 0.91 % (slow_cold) | met |
-| Mismatch σ/µ of VREF, 50 samples | ≤ 1 % | 1.12 % | tt only | not met |
-| Test pin against the selected node | ≤ 5 mV | 0.31 mV | 0.59 mV (fast_hot) | met |
-| VREF shift on entering test mode | ≤ 0.5 mV | 0.009 mV | 0.77 mV (fs_cold) | met at four corners |
-| Buffer phase margin, 100 kΩ ∥ 50 pF | ≥ 45° | 78.4° | 69.1° (sf_hot) | met |
-| Stretch: tc at typical | ≤ 25 ppm/°C | 24.9 | tt only | met on the schematic |
+| VREF after start-up | 350 to 650 mV | 593.8 mV | 583.7 (slow_cold) to 620.1 mV (sf_hot) | met |
+| Temperature coefficient, box, 0 to 70 °C, 1.8 V | ≤ 60 ppm/°C | 23.4 | 17.8 (fast_hot), 56.0 (sf_hot), 83.7 (slow_cold), no figure at fs_cold | met at three corners |
+| Line sensitivity, 1.4 to 1.95 V | ≤ 3000 ppm/V | 511 | 901 (fast_hot), 610 (sf_hot), no figure at the cold corners | met at three corners |
+| Supply rejection at 100 Hz, 1.4 V | ≤ −45 dB | −47.5 | −52.8 (fast_hot), −58.7 (sf_hot), −38.9 (slow_cold), −29.7 (fs_cold) | met at three corners |
+| Supply current, normal mode, 1.8 V, 27 °C | ≤ 100 nA | 33.4 nA | tt only | met |
+| VREF error 1 ms after a 100 µs ramp | ≤ 1 % | 0.41 % | 2.44 % (slow_cold), 7.01 % (fs_cold) | met at three corners |
+| Mismatch σ/µ of VREF, 50 samples | ≤ 1 % | 0.68 % | tt only | met |
+| Test pin against the selected node | ≤ 5 mV | 0.012 mV | 0.171 mV (fs_cold) | met |
+| VREF shift on entering test mode | ≤ 0.5 mV | 0.038 mV | 0.956 (slow_cold), 31.1 mV (fs_cold) | met at three corners |
+| Buffer phase margin, 100 kΩ ∥ 50 pF | ≥ 45° | refused | 51.4° (fast_hot), 57.5° (sf_hot), refused at the cold corners | met at two corners |
+| Stretch: tc at typical | ≤ 25 ppm/°C | 23.4 | tt only | met |
 | Stretch: mismatch samples at 80 ppm/°C or less | ≥ 98 % | 100 % | tt only | met |
+
+The misses at slow_cold and fs_cold share one cause. There the unit current is 0.3 and 0.16 nA, and the reference settles for milliseconds after its start-up: the servo lifts the lvt wells at about one unit current, and the extracted wiring slows the mirror loop. "No figure" means that VREF was still moving when the bench read it. "Refused" means that the loop-gain bench's small-signal operating point was not the live state of the extracted reference.
 
 The project adds rows of its own, held at every corner.
 
-| Row | Limit | tt | Worst corner | Status |
+| Row | Limit | tt | Other corners | Status |
 |---|---|---|---|---|
-| VREF error 1 ms after a 10 ms ramp | ≤ 1 % | 0.002 % | 84.9 % (sf_hot) | met at three corners |
-| VREF error 1 ms after a 100 µs dip to 0.6 V | ≤ 1 % | 0.08 % | 16.8 % (slow_cold) | met at three corners |
-| VREF error 1 ms after a step between 1.4 and 1.95 V | ≤ 1 % | 0.001 % | 0.23 % (fs_cold) | met |
+| VREF error 1 ms after a 10 ms ramp | ≤ 1 % | 0.005 % | 4.94 % (slow_cold), 12.4 % (fs_cold) | met at three corners |
+| VREF error 1 ms after a 100 µs dip to 0.6 V | ≤ 1 % | 0.012 % | 0.16 % (slow_cold), 11.4 % (fs_cold) | met at four corners |
+| VREF error 1 ms after a step between 1.4 and 1.95 V | ≤ 1 % | 0.013 % | 0.58 % (slow_cold), 2.42 % (fs_cold) | met at four corners |
+| Least restoring current with VREF held outside ±50 mV | ≥ 1 unit | 0.90 | 0.81 (sf_hot) to 0.95 (slow_cold), fs_cold not settled | not met |
+| VREF error 1 ms after 3 pC into VREF | ≤ 1 % | 2.87 % | met at fast_hot and sf_hot, 33.1 % (fs_cold), slow_cold no value | met at two corners |
 | Buffer input on VREF in normal mode | ≤ 1 mV | 0 mV | 0 mV | met |
-| itest against the core unit current, at 0 V and vdd − 0.4 V | ≤ 5 % | 0.16 % | 2.0 % (fs_cold) | met |
-| Least copy current over a selection change, over its settled value | ≥ 0.5 | 0.995 | 0.995 (tt) | met |
-| Saturation margin of every core and mirror device | ≥ 0 mV | 74 mV | 3.3 mV (fs_cold) | met |
+| itest against the core unit current, at 0 V and vdd − 0.4 V | ≤ 5 % | 1.30 % | 1.43 % (slow_cold) | met |
+| Least copy current over a selection change, over its settled value | ≥ 0.5 | 0.997 | 0.996 (fast_hot) | met |
+| Saturation margin of every core and mirror device | ≥ 0 mV | 75.0 mV | 6.7 mV (fast_hot) | met |
+| Test-pin error of each of 50 mismatch samples | ≤ 5 mV | 3.13 mV | tt only | met |
+| Supply current with the test pins open, over driven low | ≤ 1.02 | 1.000 | 1.000 | met |
+| Open test pin level | ≤ 100 mV | 2.90 mV | 3.36 mV (sf_hot) | met |
+| atest with the test pins open | ≤ 1 mV | 0.0003 mV | 0.001 mV (sf_hot) | met |
 
-The SystemVerilog model, the logic in SystemVerilog with its flow, the layout of the reference and the planted faults are not built yet. Their rows stand in `signoff/pending`.
+The crossings (`doc/crossings.md`) add misses at fs_hot and ss, 0 °C with low capacitance. The SystemVerilog model, the logic in SystemVerilog with its flow, the datasheet, the model fault and the logic fault are not built yet; their rows stand in `signoff/pending`.
 
 ![VREF against temperature](doc/plots/vref_temperature.png)
 
 ![Start-up](doc/plots/startup.png)
 
-The plots are written by `doc/plots/plots.gp` (`make plots`, which needs gnuplot) from the data of the last `signoff run`.
+The plots are written by `doc/plots/plots.gp` (`make plots`) from the data of the same CI run.
 
 ## Usage
 
 | Command | What it does |
 |---|---|
 | `make typical` | the main job: the whole circuit at tt, printing VREF, the supply current, the test pin for each selection and the itest copy ratio |
-| `make test` | what CI runs (`.ci/run` calls it): the tests of the measurement scripts, the pending list, then `signoff run` on each configuration in `signoff/` |
+| `make test` | what CI runs (`.ci/run` calls it): the tests of the measurement scripts, the pending list, the layout, then `signoff run` on each configuration in `signoff/` |
+| `make layout` | draws `nestar_ref` in Magic into `build/layout` and lists its wells by net |
+| `make layout_plot` | the layout picture below (needs the klayout Python module in `$PYTHON_EXE`) |
+| `make slopes` | the slopes and window table of `doc/core_design.md`, schematic, every process |
+| `make -j5 crossings` | the crossings of `doc/crossings.md` |
+| `make plots` | the plots below from the last `signoff run` (needs gnuplot) |
 
-`signoff` is a tool this project needs. It runs the benches at every corner and holds each figure to its row. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`. The CI run also needs ngspice, tclsh and make, and the SKY130 kit in `$PDK_ROOT`. A whole CI run (`.ci/run` on a clean clone with an empty HOME) took 144 s of wall time on 8 cores in the run of commit d4656c3 (the run of commit 74e7937 took 207 s on the same machine).
+`signoff` is a tool this project needs. It runs the benches at every corner and holds each figure to its row. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which CI prints. The CI run also needs ngspice, Magic, Netgen, KLayout, tclsh and make, and the SKY130 kit in `$PDK_ROOT`.
+
+## Layout
+
+`layout/nestar_ref.tcl` draws the reference with the kit's device generators in one Magic script: a common-centroid array of the 29 PMOS mirror units with dummies, the 45 M3 units with M2 in a p-well inside a deep n-well tied to `ve`, the lvt pairs interleaved in their own n-wells, the NMOS sink array, the two well servos and the start-up, with guard rings and explicit wires. `signoff/ref.toml` checks it alone: DRC in KLayout and Magic, LVS, extraction and one row on VREF, with a planted layout fault. Every row above simulates this extracted reference.
+
+The cell is 311.87 × 158.10 µm, 49,307 µm² (`make layout`), against 0.0043 mm² for the core of the reference paper. Most of the difference is the 1 pF MIM capacitors on `ve` and `vg1`, the 40 µm² mirror units sized for mismatch, the start-up, and the routing channels that keep the supply-side lines away from the core nets.
+
+![Layout of nestar_ref](doc/plots/nestar_ref_layout.png)
 
 ## Devices
 
-The circuit uses nfet_01v8, pfet_01v8, pnp_05v5_W0p68L0p68 and cap_mim_m3_1 from the kit, with two departures from the device list of the specification:
+The circuit uses nfet_01v8, pfet_01v8, pfet_01v8_lvt, pnp_05v5_W0p68L0p68 and cap_mim_m3_1 from the kit, with two departures from the device list of the specification:
 
-- pfet_01v8 cannot run the PMOS self-cascode pairs. At 1 nA a W/L = 100 device needs a VSG of 0.59 to 0.66 V, while the pairs sit between 0.33 and 0.6 V, so their gates would have to be below vss. The four PMOS self-cascode devices (M4 to M7) and the input pair of the test buffer are therefore pfet_01v8_lvt, the low-threshold flavour of the same 1.8 V PMOS.
-- M2 and M3 sit in their own p-well at VG1 inside a deep n-well. With their bulk at vss the body effect leaves no headroom for the sink under M4 at slow_cold and sf_hot. The stack then divides VE by 2 rather than n + 1, which puts VREF near 0.6 V.
+- pfet_01v8 cannot run the PMOS self-cascode pairs. At 1 nA a W/L = 100 device needs a VSG of 0.59 to 0.66 V, while the pairs sit between 0.33 and 0.6 V, so their gates would have to be below vss. The four PMOS self-cascode devices (M4 to M7), their well servos and the input pair of the test buffer are therefore pfet_01v8_lvt, the low-threshold flavour of the same 1.8 V PMOS.
+- M2 and M3 sit in their own p-well at VG1 inside a deep n-well at VE. With their bulk at vss the body effect leaves no headroom for the sink under M4 at slow_cold and sf_hot. The stack then divides VE by 2 rather than n + 1, which puts VREF near 0.6 V.
 
-## Layout of the repository
+## Repository
 
 | Path | Contents |
 |---|---|
 | `cells/` | one SPICE subcircuit a file; `nestar.spice` is the top, which decks include |
 | `bench/` | ngspice decks, and `figures.tcl`, which turns the data they write into figures |
-| `signoff/` | the configuration, the locked rows and corners, and `pending` |
-| `tests/` | tests of `figures.tcl` (cases in `tests/cases/`) |
-| `doc/` | core design, design notes, design review, plots |
+| `layout/` | the Magic script of `nestar_ref` |
+| `signoff/` | the configurations, the locked rows and corners, the crossings, and `pending` |
+| `tests/` | tests of `figures.tcl` (cases in `tests/cases/`) and the planted faults (`tests/faults/`) |
+| `doc/` | core design, design notes, design review, crossings, plots |
