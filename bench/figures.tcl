@@ -156,16 +156,6 @@ proc figures::line_ppm_per_v {vdds vrefs} {
     return [expr {1e6 * ([maximum $vrefs] - [minimum $vrefs]) / ($span * $average)}]
 }
 
-# Value of a dB curve at one frequency, interpolated in log frequency.
-proc figures::db_at {freqs values frequency} {
-    set logs {}
-    foreach f $freqs {
-        if {$f <= 0} { error "frequency $f is not positive" }
-        lappend logs [expr {log10($f)}]
-    }
-    return [interpolate $logs $values [expr {log10($frequency)}]]
-}
-
 # Phase margin of a loop gain T given as magnitude (dB) and phase (degrees).
 # The phase is unwrapped from its low-frequency value; the margin is taken at the
 # first downward 0 dB crossing, 180 degrees plus the phase there.

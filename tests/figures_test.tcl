@@ -48,8 +48,6 @@ check line_known {[near [figures::line_ppm_per_v $supplies $vrefs] [expr {0.0011
 check line_reversed {[near [figures::line_ppm_per_v $supplies [lreverse $vrefs]] [figures::line_ppm_per_v $supplies $vrefs] 1e-9]}
 
 # INTERPOLATION
-check db_at_point {[near [figures::db_at {10 100 1000} {-60 -58 -50} 100] -58 1e-9]}
-check db_at_log_midpoint {[near [figures::db_at {10 100 1000} {-60 -58 -50} [expr {sqrt(10 * 100)}]] -59 1e-9]}
 check interpolate_descending {[raises {figures::interpolate {3 2 1} {1 2 3} 2.5} "*"]}
 
 # PHASE MARGIN
