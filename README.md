@@ -36,7 +36,7 @@ The core is the self-cascode sub-bandgap circuit of *Resistorless sub-bandgap vo
 
 ## Results
 
-Every figure below is from the CI run (`.ci/run` on a clean clone with an empty HOME) of commit 748d11a, whose circuits, benches and configurations this revision keeps unchanged, 678 s of wall time on 8 cores, with `nestar_ref` simulated from its extracted layout and the other blocks from their schematics. The corners are tt (1.8 V, 27 °C), slow_cold (ss, 1.4 V, 0 °C), fast_hot (ff, 1.95 V, 70 °C), fs_cold (fs, 1.4 V, 0 °C) and sf_hot (sf, 1.95 V, 70 °C). `signoff run signoff/nestar.toml` ends in SIGNOFF OPEN: every row not met is listed with its reason and attempts in `signoff/pending`. `signoff run signoff/ref.toml` ends in SIGNOFF PASS.
+Every figure below is from the CI run (`.ci/run` on a clean clone with an empty HOME) of commit 748d11a (later commits change only documents and drop one unused procedure of `bench/figures.tcl`), 678 s of wall time on 8 cores, with `nestar_ref` simulated from its extracted layout and the other blocks from their schematics. The corners are tt (1.8 V, 27 °C), slow_cold (ss, 1.4 V, 0 °C), fast_hot (ff, 1.95 V, 70 °C), fs_cold (fs, 1.4 V, 0 °C) and sf_hot (sf, 1.95 V, 70 °C). `signoff run signoff/nestar.toml` ends in SIGNOFF OPEN: every row not met is listed with its reason and attempts in `signoff/pending`. `signoff run signoff/ref.toml` ends in SIGNOFF PASS.
 
 | Row | Limit | tt | Other corners | Status |
 |---|---|---|---|---|
