@@ -17,12 +17,11 @@ The core is the self-cascode sub-bandgap circuit of *Resistorless sub-bandgap vo
  │  start-up             ├──┬──►│                │ └──────▲──────────┘  │
  │  (drawn, extracted)   │  │   │ itest switch ──┼────────┼─────────────┼──► itest
  │                       ├icopy►│                │        │ buf_en      │
- └──┬────────────────────┘  │   └──────▲─────────┘        │             │
-    │ w1 w2 ve vg1          │          │ sel_*, copy_en   │             │
- ┌──┴──────────┐            │   ┌──────┴──────────────────┴┐            │
- │ nestar_wells│   vref ◄───┘   │ nestar_logic             │◄── test_en, test_sel[1:0]
- │ well diodes │                └──────────────────────────┘    (nestar_pulldown on each)
- └─────────────┘
+ └───────────────────────┘  │   └──────▲─────────┘        │             │
+                            │          │ sel_*, copy_en   │             │
+                            │   ┌──────┴──────────────────┴┐            │
+                 vref ◄─────┘   │ nestar_logic             │◄── test_en, test_sel[1:0]
+                                └──────────────────────────┘    (nestar_pulldown on each)
 ```
 
 | Port | Direction | Function |
