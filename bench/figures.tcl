@@ -282,19 +282,6 @@ proc figures::emit_failing {names reason} {
     foreach name $names { emit $name [dict get $failing $name] }
 }
 
-# A small-signal sweep linearises around its own operating point, which must be the
-# live state that the transient reached. Files: PREFIXalive.dat and PREFIXop.dat.
-proc figures::operating_point_reason {folder {prefix ""}} {
-    set alive_path [file join $folder ${prefix}alive.dat]
-    set alive [read_pairs $alive_path]
-    set path [file join $folder ${prefix}op.dat]
-    set op [read_pairs $path]
-    if {abs([pair $op vref_v $path] - [pair $alive vref_v $alive_path]) > 1e-3} {
-        return "the operating point is not the live state of the transient"
-    }
-    return ""
-}
-
 # Every point of a sweep must keep VREF in its window, the start-up released, and
 # VREF settled between its two readings.
 proc figures::sweep_reason {vdds fires vrefs earlies} {
@@ -487,19 +474,35 @@ proc figures::bench_buffer_loop {folder} {
     set names {phase_margin_deg}
     foreach selection {vref ve vg1} {
         set reason [alive_file $folder ${selection}_]
-        if {$reason eq ""} { set reason [operating_point_reason $folder ${selection}_] }
         puts "selection $selection"
         if {$reason ne ""} { emit_failing $names $reason; continue }
-        set path [file join $folder ${selection}_loop.dat]
-        set table [read_table $path]
-        if {[catch {phase_margin [column $table frequency $path] [column $table gain_db $path] \
-                [column $table phase_deg $path]} margin options]} {
+        set path [file join $folder ${selection}_tones.dat]
+        lassign [loop_from_tones [read_table $path] $path] freqs mags phases
+        if {[catch {phase_margin $freqs $mags $phases} margin options]} {
             if {[dict get $options -errorcode] ne "POSITIVE_FEEDBACK"} { return -options $options $margin }
             emit_failing $names $margin
             continue
         }
         emit phase_margin_deg $margin
     }
+}
+
+# Loop gain T = -atest/inn at each tone, from the sine and cosine parts of both nodes
+# (columns out_sin, out_cos for atest, inn_sin, inn_cos).
+# Returns the frequencies, |T| in dB and the phase of T in degrees.
+proc figures::loop_from_tones {table path} {
+    set freqs [column $table frequency $path]
+    set mags {}
+    set phases {}
+    foreach out_sin [column $table out_sin $path] out_cos [column $table out_cos $path] \
+            inn_sin [column $table inn_sin $path] inn_cos [column $table inn_cos $path] {
+        set inn [expr {hypot($inn_sin, $inn_cos)}]
+        if {$inn <= 0} { error "$path: no tone at inn" }
+        lappend mags [expr {20.0 * log10(hypot($out_sin, $out_cos) / $inn)}]
+        set phase [expr {(atan2(-$out_cos, -$out_sin) - atan2($inn_cos, $inn_sin)) * 180.0 / acos(-1)}]
+        lappend phases [expr {$phase - 360.0 * round($phase / 360.0)}]
+    }
+    return [list $freqs $mags $phases]
 }
 
 # Copy error of itest against the core unit current, at each compliance end.

@@ -59,6 +59,20 @@ check pm_sign_swapped {[raises {figures::phase_margin $freqs {20 10 -10 -30} {80
 check pm_never_unity {[raises {figures::phase_margin $freqs {40 30 20 10} {-90 -100 -110 -120}} "*never falls*"]}
 check pm_below_unity {[raises {figures::phase_margin $freqs {-1 -10 -20 -30} {-90 -100 -110 -120}} "*below unity*"]}
 
+# LOOP GAIN FROM TONES
+# T = 10 at -90 degrees, with inn at 2 mV and 30 degrees: atest = -T inn.
+set table [dict create frequency {1e4} inn_sin [list [expr {2e-3 * cos(0.5236)}]] inn_cos [list [expr {2e-3 * sin(0.5236)}]] \
+    out_sin [list [expr {-20e-3 * cos(0.5236 - 1.5708)}]] out_cos [list [expr {-20e-3 * sin(0.5236 - 1.5708)}]]]
+lassign [figures::loop_from_tones $table tones] loop_freqs loop_mags loop_phases
+check tones_gain {[near [lindex $loop_mags 0] 20.0 1e-6]}
+check tones_phase {[near [lindex $loop_phases 0] -90.0 1e-3]}
+# atest in phase with inn is positive feedback: the phase moves by 180 degrees.
+dict set table out_sin [list [expr {20e-3 * cos(0.5236 - 1.5708)}]]
+dict set table out_cos [list [expr {20e-3 * sin(0.5236 - 1.5708)}]]
+check tones_sign {[near [lindex [lindex [figures::loop_from_tones $table tones] 2] 0] 90.0 1e-3]}
+check tones_no_inn {[raises {figures::loop_from_tones [dict create frequency {1e4} out_sin {1e-3} out_cos {0} inn_sin {0} inn_cos {0}] tones} "*no tone at inn*"]}
+check tones_missing_column {[raises {figures::loop_from_tones [dict create frequency {1e4} out_sin {1e-3} inn_sin {1e-3} inn_cos {0}] tones} "*no column out_cos*"]}
+
 # SETTLING
 set times {0 1e-4 1.1e-3 5e-3 1e-2}
 set values {0 0.2 0.44 0.449 0.45}

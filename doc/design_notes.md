@@ -34,6 +34,8 @@ The coefficient at 1.8 V was 25 ppm/°C at tt and 98 to 109 at slow_cold, fast_h
 - **Switching edges look like a collapse of the core.** The `itest` current dipped to −20 nA for well under 1 µs at each selection change, from displacement current. The testmode bench now watches the least 10 µs mean of the copy current.
 - **A fixed liveness threshold fails a live core at fs_cold.** 20 % of the tt supply current (4.9 nA) is above the whole fs_cold current (4.26 nA). A threshold taken from a table of corners then failed any corner outside the table, crossings included. A live core is now told by a supply-current floor of 1 nA (a live core draws tens of unit currents, and the unit current stays above 0.1 nA over the range), the start-up released, and VE and VREF in their windows.
 
+- **The loop-gain bench rested on a small-signal run.** The buffer_loop bench took an AC sweep around its own operating point, and on the extracted reference that point was another DC solution at tt, slow_cold and fs_cold, so the row was refused there. The bench now injects fifteen 1 mV tones (2 to 100 kHz, harmonics of 2 kHz) in series at inn from 3 ms of a live transient, and reads T = −v(atest)/v(inn) at each tone by correlation over 3.5 to 4 ms. At fast_hot and sf_hot it gives 51.5° and 57.6° against 51.4° and 57.5° from the AC sweep of the last CI run, and at tt the loop crosses unity near 28 kHz at −121°, as the AC sweep did. The lowest tone at fs_cold picks up the settling drift of VREF (32 dB at −63° against about 15 dB at −96° an octave up), which does not reach the crossover (signoff sim buffer_loop, extracted reference).
+
 ## Test buffer
 
 - **The plain mirror-load first stage cannot drive the output device at 0.2 V, fast_hot.** The NMOS output device needs its gate at 0.55 to 0.75 V, above the input pair's sources (VG1 plus 0.1 to 0.3 V), so a pair loaded by a simple NMOS mirror cannot reach it. Both pair drains now go into NMOS diodes and are mirrored onto the first-stage output, one side as a pull-down and the other through an NMOS copy and a PMOS mirror, so that the output can sit at any level.
