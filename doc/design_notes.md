@@ -147,7 +147,7 @@ The first two rows had the kick at 3 ms, where fs_cold was still settling from i
 - **A lower well target shortens the lift but eats the window.** With the gate-side device Ms at 16/8 µm (half the ratio) the target fell to VSG4 = 92 mV at fs_cold and 115.5 mV at fast_hot, and VREF at fs_cold peaked 2.8 % high and was 7.8 mV off at 3 ms. At 8/8 µm VSG4 was 70 mV at fs_cold, below 3φt (70.6 mV), and VREF was still 2.1 mV off at 3 ms, against the 1 mV that the psrr bench allows. Both took slow_cold to 2.1 to 2.2 % from 1.1 ms on (development decks). Not kept. Even at the edge of saturation the servo cannot bring fs_cold to its settled state by 3 ms.
 - **Entering test mode at the cold corners.** The testmode bench enters test mode after the start-up, so its VREF shift carried the start-up tail. Before the servo change it read 5.16 mV at slow_cold and 63.1 mV at fs_cold, and with the kept version 0.203 mV and 21.2 mV (signoff sim testmode, schematic). tt, fast_hot and sf_hot stay at 0.009 to 0.020 mV.
 
-- **The restoring current above VREF rests on the high detector, which has no margin extracted.** With VREF held 50 mV above its live value the chain rises with it (x by 42 mV at tt), and the restoring current is 18.5 nA on the schematic, where the high detector fires, but 0.80 nA extracted (0.90 units), where x sits 54 mV above xrep and the detector has not switched. The state is settled (the same current at 4, 6 and 12 ms of a development hold deck). The restore row therefore misses at tt, fast_hot and sf_hot extracted while the start-up, kick and step rows are met there. A detector with its xrep side three times as wide instead of four (threshold about 38 mV instead of 48 mV) gave 1.70, 1.47 and 1.44 units at tt, fast_hot and sf_hot, but 0.95 at slow_cold, where x sits below xrep in the live state, and it fired on the cold start-up overshoot: startup 2.88 % at slow_cold and 7.83 % at fs_cold (against 2.44 and 7.01 %), startup_ramp_10ms 6.70 and 13.3 %, and kick 3.23 % at tt (signoff sim, extracted reference, all five corners). No row changed from missed to met, so it was not kept.
+- **The restoring current above VREF rests on the high detector, which has no margin extracted.** With VREF held 50 mV above its live value the chain rises with it (x by 42 mV at tt), and the restoring current is 18.5 nA on the schematic, where the high detector fires, but 0.80 nA extracted (0.90 units), where x sits 54 mV above xrep and the detector has not switched. The state is settled (the same current at 4, 6 and 12 ms of a development hold deck). The restore row therefore misses at tt, fast_hot and sf_hot extracted while the start-up and step rows are met there. A detector with its xrep side three times as wide instead of four (threshold about 38 mV instead of 48 mV) gave 1.70, 1.47 and 1.44 units at tt, fast_hot and sf_hot, but 0.95 at slow_cold, where x sits below xrep in the live state, and it fired on the cold start-up overshoot: startup 2.88 % at slow_cold and 7.83 % at fs_cold (against 2.44 and 7.01 %), startup_ramp_10ms 6.70 and 13.3 %, and kick 3.23 % at tt (signoff sim, extracted reference, all five corners). No row changed from missed to met, so it was not kept.
 
 ## Extraction and junctions
 
