@@ -3,17 +3,20 @@
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out signoff/nestar.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml))
 
-.PHONY: typical test unit layout layout_plot signoff pending device slopes crossings plots clean
+.PHONY: typical test unit flow_test layout layout_plot signoff pending flow logic_netlist device slopes crossings plots clean
 
 # MAIN JOB
 typical:
 	$(SIGNOFF) sim signoff/nestar.toml function --corner tt
 
 # EVERYTHING CI RUNS
-test: unit pending layout signoff
+test: unit flow_test pending layout signoff
 
 unit:
 	tclsh tests/figures_test.tcl
+
+flow_test:
+	tclsh tests/flow_test.tcl
 
 pending:
 	@echo "== signoff/pending"
@@ -34,6 +37,15 @@ signoff:
 		echo "== signoff run $$config"; \
 		$(SIGNOFF) run $$config || status=1; \
 	done; exit $$status
+
+# Test decoder through the stock OpenROAD flow in build/flow, with its slack and violations.
+# Needs openroad, yosys and the flow in FLOW_HOME.
+flow:
+	tclsh flow/run.tcl
+
+# The flow's SPICE netlist of the decoder, committed as the cell that decks simulate
+logic_netlist: flow
+	cp build/flow/nestar_logic.spice cells/nestar_logic.spice
 
 # DESIGN AIDS, NOT RUN BY CI
 # One-device parameters (n, VT0, ISQ, m, ISE) for the core equations at typical
