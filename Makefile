@@ -10,7 +10,7 @@ typical:
 	$(SIGNOFF) sim signoff/nestar.toml function --corner tt
 
 # EVERYTHING CI RUNS
-test: unit flow_test pending layout signoff
+test: unit flow_test pending layout flow signoff
 
 unit:
 	tclsh tests/figures_test.tcl
@@ -38,14 +38,15 @@ signoff:
 		$(SIGNOFF) run $$config || status=1; \
 	done; exit $$status
 
-# Test decoder through the stock OpenROAD flow in build/flow, with its slack and violations.
+# Test decoder through the stock OpenROAD flow in build/flow, with its slack and violations,
+# and its SPICE netlist in build/logic, which signoff compares with the committed cell.
 # Needs openroad, yosys and the flow in FLOW_HOME.
 flow:
 	tclsh flow/run.tcl
 
 # The flow's SPICE netlist of the decoder, committed as the cell that decks simulate
 logic_netlist: flow
-	cp build/flow/nestar_logic.spice cells/nestar_logic.spice
+	cp build/logic/nestar_logic.spice cells/nestar_logic.spice
 
 # DESIGN AIDS, NOT RUN BY CI
 # One-device parameters (n, VT0, ISQ, m, ISE) for the core equations at typical
