@@ -86,14 +86,16 @@ The plots are written by `doc/plots/plots.gp` (`make plots`) from the data of th
 | Command | What it does |
 |---|---|
 | `make typical` | the main job: the whole circuit at tt, printing VREF, the supply current, the test pin for each selection and the itest copy ratio |
-| `make test` | what CI runs (`.ci/run` calls it): the tests of the measurement scripts, the pending list, the layout, then `signoff run` on each configuration in `signoff/` |
+| `make test` | what CI runs (`.ci/run` calls it): the tests of the measurement scripts, the pending list, the layout, the decoder's flow, then `signoff run` on each configuration in `signoff/` |
 | `make layout` | draws `nestar_ref` in Magic into `build/layout` and lists its wells by net |
+| `make flow` | runs the test decoder through the stock OpenROAD flow in `build/flow` and prints its worst slack and violation count; writes its SPICE netlist to `build/logic` |
+| `make logic_netlist` | `make flow`, then copies the routed netlist into `cells/nestar_logic.spice` |
 | `make layout_plot` | the layout picture below (needs the klayout Python module in `$PYTHON_EXE`) |
 | `make slopes` | the slopes and window table of `doc/core_design.md`, schematic, every process |
 | `make -j5 crossings` | the crossings of `doc/crossings.md` |
 | `make plots` | the plots below from the last `signoff run` (needs gnuplot) |
 
-`signoff` is a tool this project needs. It runs the benches at every corner and holds each figure to its row. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which CI prints. The CI run also needs ngspice, Magic, Netgen, KLayout, tclsh and make, and the SKY130 kit in `$PDK_ROOT`.
+`signoff` is a tool this project needs. It runs the benches at every corner and holds each figure to its row. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which CI prints. The CI run also needs ngspice, Magic, Netgen, KLayout, tclsh and make, the SKY130 kit in `$PDK_ROOT`, and for the decoder OpenROAD, Yosys and the stock OpenROAD flow in `$FLOW_HOME`.
 
 ## Layout
 
@@ -117,6 +119,7 @@ The circuit uses nfet_01v8, pfet_01v8, pfet_01v8_lvt, pnp_05v5_W0p68L0p68 and ca
 | `cells/` | one SPICE subcircuit a file; `nestar.spice` is the top, which decks include |
 | `bench/` | ngspice decks, and `figures.tcl`, which turns the data they write into figures |
 | `layout/` | the Magic script of `nestar_ref` |
+| `flow/` | the stock-flow configuration, constraints and script of the test decoder (`rtl/`) |
 | `signoff/` | the configurations, the locked rows and corners, the crossings, and `pending` |
 | `tests/` | tests of `figures.tcl` (cases in `tests/cases/`) and the planted faults (`tests/faults/`) |
 | `doc/` | core design, design notes, design review, crossings, plots |
