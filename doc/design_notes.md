@@ -154,8 +154,8 @@ The first two rows had the kick at 3 ms, where fs_cold was still settling from i
 
 The decoder is now the routed netlist of `rtl/nestar_logic.sv` from the stock OpenROAD flow on sky130hd, written to SPICE by Yosys (`make logic_netlist`). It has 14 standard cells: three nand2_1, two nor2_1, one xor2_1 and the eight clkdlybuf4s18_1 that the flow puts on the pins. The 30 tap and 276 fill cells of the layout hold no transistors and are left out, and the flow places no decap cells.
 
-- **The decoder's delays had to move.** The plain decoder gives sel_ve and sel_vg1 no delayed rise and buf_en no delayed fall. Each request into the mux now passes a slow-rise stage (0.42/16 µm pull-down on an 8/4 µm MOS gate), and VREF is requested by the decoder or while neither delayed request is up, so a change between VE and VG1 still passes through VREF. The buffer takes the same stage on its enable, with a slow fall. In development decks of the testmode bench, a change from VE to VG1 held the VREF switch closed for 77 ns at tt, 111 ns at fs_cold and 141 ns at slow_cold. Lowering test_en with VE selected closed the VREF switch 20 to 50 ns after the pin, and the buffer's enable fell 70 to 120 ns after that (tt, fs_cold, slow_cold, and fast_hot, whose corner header was written by hand).
+- **The decoder's delays had to move.** The plain decoder gives sel_ve and sel_vg1 no delayed rise and buf_en no delayed fall. Each request into the mux now passes a slow-rise stage (0.42/16 µm pull-down on an 8/4 µm MOS gate), and VREF is requested by the decoder or while neither delayed request is up, so a change between VE and VG1 still passes through VREF. The buffer takes the same stage on its enable, with a slow fall. In development decks of the testmode bench, a change from VE to VG1 held the VREF switch closed for 77 ns at tt, 111 ns at fs_cold and 141 ns at slow_cold. Lowering test_en with VE selected closed the VREF switch 20 to 50 ns after the pin, and the buffer's enable fell 60 to 120 ns after that (tt, fs_cold, slow_cold, and fast_hot, whose corner header was written by hand).
 - **The standard cells leak more.** Their devices are minimum length. The disabled logic drew 24.5 pA at tt and 465 pA at fast_hot, against 3.5 and 23.7 pA for the hand-written decoder (development deck of the current bench with one ammeter a block). The mux drew 7.5 pA and the buffer 10.8 pA at tt, well inside the 3 nA budget. The kit's standard-cell netlists carry no junction areas, so their junction leakage is not in these figures.
-- **A 40 µm die had no room for the power grid.** pdngen stopped with PDN-0185, because the met5 straps of the platform's grid need more than their 27.2 µm pitch. The die is 60 × 60 µm.
+- **A 40 µm die had no room for the power grid.** pdngen stopped with PDN-0185 (insufficient width for the met5 straps of the platform's grid, at a 27.2 µm pitch). The die is 60 × 60 µm.
 - **OpenROAD crashed counting fanout violations.** `sta::max_fanout_violation_count` ended the timing pass with a segmentation fault on this design, which sets no fanout limit. The flow script counts slew and capacitance violations only.
-- **The routed netlist has the wrong port order for the decks.** OpenROAD writes the ports in alphabetical order and adds VDD and VSS last, and Yosys writes a module marked as top without a `.SUBCKT` line. The flow script wraps the routed module in one with the cell's port order, flattens it, keeps the routed net names and clears the top mark before `write_spice`. Each cell's stub takes its port order from the kit's subcircuit, and the script stops if an instance's pins differ from the kit's.
+- **The routed netlist has the wrong port order for the decks.** OpenROAD writes the ports in alphabetical order and adds VSS and VDD last, and Yosys writes a module marked as top without a `.SUBCKT` line. The flow script wraps the routed module in one with the cell's port order, flattens it, keeps the routed net names and clears the top mark before `write_spice`. Each cell's stub takes its port order from the kit's subcircuit, and the script stops if an instance's pins differ from the kit's.
