@@ -5,8 +5,8 @@ export VERILOG_FILES = $(NESTAR_ROOT)/rtl/nestar_logic.sv
 export SDC_FILE      = $(NESTAR_ROOT)/flow/constraint.sdc
 
 # CORNERS
-# Slow is the low end of the battery rail, fast the high end. The -40 C views are the
-# extremes below the 0 C of the range, since no 0 C view is in the kit.
+# Slow is the low end of the battery rail and fast the high end. The kit has no 0 C view,
+# and its -40 C views bound both checks: slower than the 100 C view at 1.4 V, faster at 1.95 V.
 LIB_DIR = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 export CORNERS        = slow fast
 export SLOW_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ss_n40C_1v40.lib

@@ -2,8 +2,9 @@ current_design nestar_logic
 
 # VIRTUAL CLOCK
 # The decoder has no clock. The tester holds the test pins static while it measures,
-# and the mux and buffer that follow react in microseconds, so the 10 ns period only
-# bounds the pin-to-output delay at 6 ns after 2 ns each of input and output budget.
+# and the mux drivers that follow take about 100 ns to move a switch, so the 10 ns
+# period only bounds the pin-to-output delay at 6 ns after 2 ns each of input and
+# output budget.
 set period 10.0
 set io_delay 2.0
 create_clock -name virtual_clock -period $period
@@ -12,8 +13,8 @@ set_input_delay $io_delay -clock virtual_clock [all_inputs]
 set_output_delay $io_delay -clock virtual_clock [all_outputs]
 
 # PIN LOADS
-# Inputs arrive through the pads with slow edges; outputs drive a few gates of the mux
-# and buffer drivers plus their wires.
+# Inputs come from the pads with slow edges. Outputs drive a few gates of the mux and
+# buffer plus their wires.
 set_input_transition 0.5 [all_inputs]
 set_load 0.02 [all_outputs]
 
