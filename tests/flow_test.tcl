@@ -24,7 +24,7 @@ proc raises {script pattern} {
 proc figures_of {name} {
     set folder [file join $::root tests cases flow $name]
     flowfig::figures [list $folder/timing_slow.rpt $folder/timing_fast.rpt] \
-        $folder/5_2_route.log $folder/5_route_drc.rpt
+        $folder/route_log.txt $folder/5_route_drc.rpt
 }
 
 # KNOWN ANSWERS
@@ -55,7 +55,7 @@ check no_antenna {[raises {figures_of no_antenna} "*no antenna_nets count*"]}
 check unread_drc {[raises {figures_of unread_drc} "*no violation entry read*"]}
 check drc_disagrees {[raises {figures_of drc_disagrees} "*lists 2 violations*"]}
 check one_corner {[raises {flowfig::figures [list $root/tests/cases/flow/clean/timing_slow.rpt] \
-    $root/tests/cases/flow/clean/5_2_route.log $root/tests/cases/flow/clean/5_route_drc.rpt} "*one timing report a corner*"]}
+    $root/tests/cases/flow/clean/route_log.txt $root/tests/cases/flow/clean/5_route_drc.rpt} "*one timing report a corner*"]}
 
 puts "flow tests: [expr {$count - $failures}] of $count passed"
 exit [expr {$failures > 0}]
