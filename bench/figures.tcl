@@ -28,7 +28,8 @@ namespace eval figures {
         idd_na 99999 error_pct 100 tc_within_80ppm 0 pin_error_mv 9999 \
         vref_shift_mv 9999 phase_margin_deg 0 copy_error_pct 100 \
         bufin_offset_mv 9999 branch_min_ratio 0 margin_mv -9999 \
-        open_idd_ratio 99999 open_pin_mv 9999 open_atest_mv 9999 restore_units -9999]
+        open_idd_ratio 99999 open_pin_mv 9999 open_atest_mv 9999 restore_units -9999 \
+        exit_shift_mv 9999]
     # The restoring current is judged outside this window around the live VREF.
     variable restore_window 0.05
     # A kick that delivers less than this charge does not test the recovery.
@@ -437,10 +438,10 @@ proc figures::bench_startup_cases {folder} {
 
 # Dwell records, one line each: selection, then pin, tapped node and VREF at the end
 # of the dwell, then the window (s) over which the core copy current is watched.
-# branch.dat holds that current (itest) over the whole run.
+# branch.dat holds that current (itest) over the whole run, and exit.dat VREF after test mode is left.
 proc figures::bench_testmode {folder} {
     variable branch_window
-    set names {pin_error_mv vref_shift_mv branch_min_ratio}
+    set names {pin_error_mv vref_shift_mv branch_min_ratio exit_shift_mv}
     set reason [alive_file $folder]
     if {$reason ne ""} { emit_failing $names $reason; return }
     set path [file join $folder dwells.dat]
@@ -467,9 +468,11 @@ proc figures::bench_testmode {folder} {
         emit vref_shift_mv [expr {1e3 * abs($vref - $normal)}]
         emit branch_min_ratio [expr {$least / $settled}]
     }
+    set path [file join $folder exit.dat]
+    emit exit_shift_mv [expr {1e3 * abs([pair [read_pairs $path] vref_v $path] - $normal)}]
 }
 
-# Files per selection: SELECTION_alive.dat, SELECTION_op.dat and SELECTION_loop.dat.
+# Files per selection: SELECTION_alive.dat and SELECTION_tones.dat.
 proc figures::bench_buffer_loop {folder} {
     set names {phase_margin_deg}
     foreach selection {vref ve vg1} {

@@ -5,14 +5,15 @@ Vsupply supply 0 PWL(0 0 100u {vdd})
 Rsupply supply vdd 10
 
 * TEST PINS THROUGH THE TESTER
-* Test mode from 3 ms to 10 ms. Selections, 1 ms each, from 3 ms:
-* VREF(0) VE(1) VG1(2) VE(1) VREF(3) VG1(2) VREF(0), so that every ordered pair
-* of tapped nodes is crossed once.
+* test_sel is set to VE at 2.5 ms in normal mode, and test mode runs from 3 ms to
+* 10 ms. Selections, 1 ms each, from 3 ms: VE(1) VG1(2) VREF(3) VE(1) VREF(0) VG1(2)
+* VE(1), so that every ordered pair of tapped nodes is crossed once, and test mode is
+* both entered and left with VE selected.
 Ven en_drive 0 PWL(0 0 3m 0 3.00001m {vdd} 10m {vdd} 10.00001m 0)
 Ren en_drive test_en 1k
-Vsel1 sel1_drive 0 PWL(0 0 5m 0 5.00001m {vdd} 6m {vdd} 6.00001m 0 7m 0 7.00001m {vdd} 9m {vdd} 9.00001m 0)
+Vsel1 sel1_drive 0 PWL(0 0 4m 0 4.00001m {vdd} 6m {vdd} 6.00001m 0 8m 0 8.00001m {vdd} 9m {vdd} 9.00001m 0)
 Rsel1 sel1_drive test_sel1 1k
-Vsel0 sel0_drive 0 PWL(0 0 4m 0 4.00001m {vdd} 5m {vdd} 5.00001m 0 6m 0 6.00001m {vdd} 8m {vdd} 8.00001m 0)
+Vsel0 sel0_drive 0 PWL(0 0 2.5m 0 2.50001m {vdd} 4m {vdd} 4.00001m 0 5m 0 5.00001m {vdd} 7m {vdd} 7.00001m 0 9m 0 9.00001m {vdd})
 Rsel0 sel0_drive test_sel0 1k
 
 Xdut vdd 0 vref test_en test_sel1 test_sel0 atest itest nestar
@@ -48,7 +49,7 @@ echo "ve_v $&ve_live" >> alive.dat
 let node_vref = v(vref)
 let node_ve = v(xdut.ve)
 let node_vg1 = v(xdut.vg1)
-set dwell_nodes = ( vref ve vg1 ve vref vg1 vref )
+set dwell_nodes = ( ve vg1 vref ve vref vg1 ve )
 compose dwell_from values 3.05m 4m 5m 6m 7m 8m 9m
 compose dwell_end values 3.95m 4.95m 5.95m 6.95m 7.95m 8.95m 9.95m
 echo "" > dwells.dat
@@ -63,6 +64,10 @@ foreach node $dwell_nodes
   unlet pin tapped vref_end
   let index = index + 1
 end
+* NORMAL MODE AFTER
+meas tran vref_after find v(vref) at=10.95m
+echo "vref_v $&vref_after" > exit.dat
+
 let itest = i(vitest)
 set wr_singlescale
 set wr_vecnames

@@ -36,6 +36,8 @@ The coefficient at 1.8 V was 25 ppm/°C at tt and 98 to 109 at slow_cold, fast_h
 
 - **The loop-gain bench rested on a small-signal run.** The buffer_loop bench took an AC sweep around its own operating point, and on the extracted reference that point was another DC solution at tt, slow_cold and fs_cold, so the row was refused there. The bench now injects fifteen 1 mV tones (2 to 100 kHz, harmonics of 2 kHz) in series at inn from 3 ms of a live transient, and reads T = −v(atest)/v(inn) at each tone by correlation over 3.5 to 4 ms. At fast_hot and sf_hot it gives 51.5° and 57.6° against 51.4° and 57.5° from the AC sweep of the last CI run, and at tt the loop crosses unity near 28 kHz at −121°, as the AC sweep did. The lowest tone at fs_cold picks up the settling drift of VREF (32 dB at −63° against about 15 dB at −96° an octave up), which does not reach the crossover (signoff sim buffer_loop, extracted reference).
 
+- **No bench left test mode from VE or VG1.** The testmode bench entered test mode on VREF and left it on VREF, and read VREF only during the dwells, so the late fall of the buffer enable and any disturbance after the exit went unchecked. It now selects VE before test mode, walks VE, VG1, VREF (code 3), VE, VREF (code 0), VG1, VE, so that each ordered pair of tapped nodes is still crossed once, leaves test mode with VE selected, and reads VREF 0.95 ms after the exit (testmode.exit_shift_mv, project row test_exit_shift, 0.5 mV as for entering). At tt the exit moves VREF by 0.899 mV (signoff sim testmode, extracted reference). In a development deck VREF dipped 3.1 mV at 0.2 ms and came back over several ms (0.45 mV at 2 ms, 0.09 mV at 10 ms), and an exit with VREF selected gave the same dip. When the itest switch opens, the copy output rises to vdd and leaves saturation, and its gate charge lifts pgate by 3.4 mV. Steering the copy to vss while the switch is open turned the dip into +1.2 mV and −0.9 mV but left 0.82 mV at 0.95 ms, for one more unit current in normal mode, and cutting the input pair of the buffer on the raw enable before its power-down changed nothing (0.88 mV). Neither was kept. The dwell readings are unchanged (0.037 mV at most at tt).
+
 ## Test buffer
 
 - **The plain mirror-load first stage cannot drive the output device at 0.2 V, fast_hot.** The NMOS output device needs its gate at 0.55 to 0.75 V, above the input pair's sources (VG1 plus 0.1 to 0.3 V), so a pair loaded by a simple NMOS mirror cannot reach it. Both pair drains now go into NMOS diodes and are mirrored onto the first-stage output, one side as a pull-down and the other through an NMOS copy and a PMOS mirror, so that the output can sit at any level.
