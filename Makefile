@@ -14,6 +14,7 @@ test: unit pending layout signoff
 
 unit:
 	tclsh tests/figures_test.tcl
+	tclsh tests/model_test.tcl
 
 pending:
 	@echo "== signoff/pending"

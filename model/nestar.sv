@@ -83,11 +83,9 @@ module nestar #(
     endfunction
 
     logic test_en, test_sel1, test_sel0;
-    always @* begin
-        test_en = level(test_en_v, vdd_v);
-        test_sel1 = level(test_sel1_v, vdd_v);
-        test_sel0 = level(test_sel0_v, vdd_v);
-    end
+    assign test_en = level(test_en_v, vdd_v);
+    assign test_sel1 = level(test_sel1_v, vdd_v);
+    assign test_sel0 = level(test_sel0_v, vdd_v);
 
     // DECODER
     nestar_logic decoder (
@@ -100,26 +98,24 @@ module nestar #(
     // Each part carries, beside its thermal-voltage terms, a square term in the
     // temperature and a leakage term that only counts near the hot end.
     real phi_t, delta_c, square, leak, unit_a, ln_is, ve, vg1, pair1_v, pair2_v, pair3_v, vref;
-    always @* begin
-        phi_t = BOLTZMANN_OVER_Q * (temp_c + KELVIN);
-        delta_c = temp_c - TEMP_REF_C;
-        square = delta_c * delta_c;
-        leak = $exp((temp_c - LEAK_TEMP_C) / LEAK_SCALE_C);
-        unit_a = $exp(LN_UNIT_REF + UNIT_SLOPE_PER_C * delta_c + UNIT_CURVE_PER_C2 * square + UNIT_LEAK * leak);
-        ln_is = LN_IS_REF + PNP_XTI * $ln((temp_c + KELVIN) / (TEMP_REF_C + KELVIN))
-            - PNP_EG_V / (PNP_M * BOLTZMANN_OVER_Q) * (1.0 / (temp_c + KELVIN) - 1.0 / (TEMP_REF_C + KELVIN));
-        ve = PNP_M * phi_t * ($ln(K1 * unit_a) - ln_is);
-        vg1 = 0.5 * (ve - DIV_OFFSET_V
-            + DIV_N * phi_t * $ln(S2_OVER_S1 * (1.0 - 1.0 / (K2 * S3_OVER_S2 + 1.0)))
-            + DIV_CURVE_V_PER_C2 * square + DIV_LEAK_V * leak);
-        pair1_v = phi_t * ($ln(K2 * S3_OVER_S2 + 1.0) + PAIR1_EXCESS) + PAIR1_OFFSET_V
-            + PAIR1_CURVE_V_PER_C2 * square + PAIR1_LEAK_V * leak;
-        pair2_v = phi_t * ($ln(K2 * S4_OVER_S5 + 1.0) + PAIR2_EXCESS) + PAIR2_OFFSET_V
-            + PAIR2_CURVE_V_PER_C2 * square + PAIR2_LEAK_V * leak;
-        pair3_v = phi_t * ($ln((K2 + 1.0) * S6_OVER_S7 + 1.0) + PAIR3_EXCESS) + PAIR3_OFFSET_V
-            + PAIR3_CURVE_V_PER_C2 * square + PAIR3_LEAK_V * leak;
-        vref = vg1 + pair1_v + pair2_v + pair3_v + LINE_V_PER_V * (vdd_v - VDD_REF_V);
-    end
+    assign phi_t = BOLTZMANN_OVER_Q * (temp_c + KELVIN);
+    assign delta_c = temp_c - TEMP_REF_C;
+    assign square = delta_c * delta_c;
+    assign leak = $exp((temp_c - LEAK_TEMP_C) / LEAK_SCALE_C);
+    assign unit_a = $exp(LN_UNIT_REF + UNIT_SLOPE_PER_C * delta_c + UNIT_CURVE_PER_C2 * square + UNIT_LEAK * leak);
+    assign ln_is = LN_IS_REF + PNP_XTI * $ln((temp_c + KELVIN) / (TEMP_REF_C + KELVIN))
+        - PNP_EG_V / (PNP_M * BOLTZMANN_OVER_Q) * (1.0 / (temp_c + KELVIN) - 1.0 / (TEMP_REF_C + KELVIN));
+    assign ve = PNP_M * phi_t * ($ln(K1 * unit_a) - ln_is);
+    assign vg1 = 0.5 * (ve - DIV_OFFSET_V
+        + DIV_N * phi_t * $ln(S2_OVER_S1 * (1.0 - 1.0 / (K2 * S3_OVER_S2 + 1.0)))
+        + DIV_CURVE_V_PER_C2 * square + DIV_LEAK_V * leak);
+    assign pair1_v = phi_t * ($ln(K2 * S3_OVER_S2 + 1.0) + PAIR1_EXCESS) + PAIR1_OFFSET_V
+        + PAIR1_CURVE_V_PER_C2 * square + PAIR1_LEAK_V * leak;
+    assign pair2_v = phi_t * ($ln(K2 * S4_OVER_S5 + 1.0) + PAIR2_EXCESS) + PAIR2_OFFSET_V
+        + PAIR2_CURVE_V_PER_C2 * square + PAIR2_LEAK_V * leak;
+    assign pair3_v = phi_t * ($ln((K2 + 1.0) * S6_OVER_S7 + 1.0) + PAIR3_EXCESS) + PAIR3_OFFSET_V
+        + PAIR3_CURVE_V_PER_C2 * square + PAIR3_LEAK_V * leak;
+    assign vref = vg1 + pair1_v + pair2_v + pair3_v + LINE_V_PER_V * (vdd_v - VDD_REF_V);
 
     // START-UP
     // Every rise of the supply through VDD_MIN_V restarts the delay, and only the
@@ -127,7 +123,7 @@ module nestar #(
     logic powered;
     logic ready = 1'b0;
     realtime powered_at_ns = 0.0;
-    always @* powered = (vdd_v == vdd_v) && (vdd_v >= VDD_MIN_V);
+    assign powered = (vdd_v == vdd_v) && (vdd_v >= VDD_MIN_V);
 
     always @(powered) begin
         ready = 1'b0;
@@ -142,23 +138,17 @@ module nestar #(
         end
     end
 
-    always @* begin
-        vref_valid = ready;
-        vref_v = ready ? vref : unknown();
-        ve_v = ready ? ve : unknown();
-        vg1_v = ready ? vg1 : unknown();
-    end
+    assign vref_valid = ready;
+    assign vref_v = ready ? vref : unknown();
+    assign ve_v = ready ? ve : unknown();
+    assign vg1_v = ready ? vg1 : unknown();
 
     // TEST MUX AND BUFFER
     real target_v;
-    always @* begin
-        if (!ready || sel_vref === 1'bx || sel_ve === 1'bx || sel_vg1 === 1'bx) target_v = unknown();
-        else if (sel_ve) target_v = ve;
-        else if (sel_vg1) target_v = vg1;
-        else target_v = vref;
-    end
+    assign target_v = (!ready || sel_vref === 1'bx || sel_ve === 1'bx || sel_vg1 === 1'bx) ? unknown()
+        : sel_ve ? ve : sel_vg1 ? vg1 : vref;
 
-    always @* atest_driven = buf_en;
+    assign atest_driven = buf_en;
 
     // After a change of the selected node the pin holds its value for MUX_DELAY_NS
     // (break before make), then settles on the node exponentially. A released pin
@@ -166,7 +156,6 @@ module nestar #(
     real settle_from_v = 0.0;
     real settle_to_v = 0.0;
     realtime changed_at_ns = 0.0;
-    event changed;
     initial atest_v = unknown();
 
     always @(target_v or buf_en) begin
@@ -178,13 +167,12 @@ module nestar #(
             settle_from_v = atest_v;
             settle_to_v = target_v;
             changed_at_ns = $realtime;
-            -> changed;
         end
     end
 
     // Stepped at a tenth of the time constant, and idle once within 0.1 uV
     always begin
-        @(changed);
+        wait (settle_to_v == settle_to_v && $abs(atest_v - settle_to_v) > 1e-7);
         while (settle_to_v == settle_to_v && $abs(atest_v - settle_to_v) > 1e-7) begin
             #(BUFFER_TAU_NS / 10.0);
             if (settle_to_v == settle_to_v && $realtime - changed_at_ns > MUX_DELAY_NS)
@@ -196,10 +184,6 @@ module nestar #(
     end
 
     // CORE CURRENT COPY
-    always @* begin
-        if (copy_en === 1'b0) itest_a = 0.0;
-        else if (copy_en === 1'b1 && ready) itest_a = unit_a;
-        else itest_a = unknown();
-    end
+    assign itest_a = (copy_en === 1'b0) ? 0.0 : (copy_en === 1'b1 && ready) ? unit_a : unknown();
 
 endmodule
