@@ -10,8 +10,10 @@ namespace eval model {
     variable kelvin 273.15
 
     # DESIGN VALUES
-    # Current ratios of the mirror and the pairs and the size ratios of the core, as
-    # drawn. They are never fitted, so that a block that departs from them shows.
+    # Current and size ratios of the core as drawn, the emission coefficient of Q1
+    # (device bench, tt), the supply from which the start-up delay counts, and the
+    # shape of the leakage terms. They are never fitted: a block that departs from
+    # its ratios shows in the fitted pair terms (the pairN_excess_phit figures).
     variable design [dict create K1 16.0 K2 6.0 S2_OVER_S1 4.444444 S3_OVER_S2 45.0 \
         S4_OVER_S5 1.0 S6_OVER_S7 0.666667 PNP_M 1.044 VDD_MIN_V 1.33 \
         LEAK_TEMP_C 70.0 LEAK_SCALE_C 10.0]
@@ -627,10 +629,12 @@ proc model::main {} {
     }
     set reason [figures::alive_file [file join $folder fit_test] test_]
     if {$reason ne ""} { lappend dead "fit_test $reason" }
+    # A dead or unsettled core prints a failing figure and returns normally, since
+    # signoff reads a non-zero exit as a run without a value.
     if {[llength $dead] > 0} {
         foreach reason $dead { puts "dead or invalid run: $reason" }
         figures::emit vref_error_mv $failing_error_mv
-        exit 1
+        return
     }
 
     # FIT
@@ -683,6 +687,16 @@ proc model::main {} {
             set worst [expr {max($worst, 1e3 * abs($predicted - [dict get $point $node]))}]
         }
         figures::emit fit_residual_${node}_mv $worst
+    }
+    # Each pair's drop at the reference temperature over its ideal, in thermal voltages
+    set at_reference [predict $parameters $design $reference_temp $vdd]
+    set phi [thermal_voltage $reference_temp]
+    foreach index {1 2 3} lower {vg1 x c} upper {x c vref} ratio [list \
+            [expr {[dict get $design K2] * [dict get $design S3_OVER_S2] + 1.0}] \
+            [expr {[dict get $design K2] * [dict get $design S4_OVER_S5] + 1.0}] \
+            [expr {([dict get $design K2] + 1.0) * [dict get $design S6_OVER_S7] + 1.0}]] {
+        set drop [expr {[dict get $at_reference $upper] - [dict get $at_reference $lower]}]
+        figures::emit pair${index}_excess_phit [expr {$drop / $phi - log($ratio)}]
     }
     set model_temps {}
     set model_vrefs {}
