@@ -24,7 +24,7 @@ module nestar #(
     parameter real UNIT_CURVE_PER_C2 = 0.0,   // d2 ln(I) / dT2, halved
     parameter real UNIT_LEAK = 0.0,           // ln(I) added by leakage at LEAK_TEMP_C
     parameter real LN_IS_REF = -41.3,         // ln of the PNP saturation current (A) at TEMP_REF_C
-    parameter real PNP_XTI = 3.0,             // temperature exponent of the saturation current
+    parameter real PNP_XTI = 3.0,             // temperature exponent of the saturation current, no unit
     parameter real PNP_EG_V = 1.15,           // band gap of the saturation current
     parameter real DIV_OFFSET_V = 0.05,       // threshold difference of M2 over M1
     parameter real DIV_N = 1.4,               // slope factor of the divider term
@@ -34,12 +34,12 @@ module nestar #(
     parameter real PAIR1_EXCESS = 0.0,        // NMOS pair, excess over its ideal, thermal voltages
     parameter real PAIR1_CURVE_V_PER_C2 = 0.0,  // NMOS pair, square term
     parameter real PAIR1_LEAK_V = 0.0,        // NMOS pair, added by leakage at LEAK_TEMP_C
-    parameter real PAIR2_OFFSET_V = 0.0,      // M4/M5 pair
-    parameter real PAIR2_EXCESS = 0.0,
+    parameter real PAIR2_OFFSET_V = 0.0,      // M4/M5 pair, as the NMOS pair
+    parameter real PAIR2_EXCESS = 0.0,        // thermal voltages
     parameter real PAIR2_CURVE_V_PER_C2 = 0.0,
     parameter real PAIR2_LEAK_V = 0.0,
-    parameter real PAIR3_OFFSET_V = 0.0,      // M6/M7 pair
-    parameter real PAIR3_EXCESS = 0.0,
+    parameter real PAIR3_OFFSET_V = 0.0,      // M6/M7 pair, as the NMOS pair
+    parameter real PAIR3_EXCESS = 0.0,        // thermal voltages
     parameter real PAIR3_CURVE_V_PER_C2 = 0.0,
     parameter real PAIR3_LEAK_V = 0.0,
     parameter real LINE_V_PER_V = 0.0,        // VREF against the supply
