@@ -162,7 +162,7 @@ The first two rows had the kick at 3 ms, where fs_cold was still settling from i
 | fs_cold | 0.091 | 177.6 | 5435 | 12.2 |
 | sf_hot | 0.010 | 55.7 | 128 | 6.3 |
 
-The figures are from `signoff sim signoff/nestar.toml model` at each corner's supply, with the reference extracted. Each corner takes 41 to 49 s on three cores.
+The figures are from `signoff sim signoff/nestar.toml model` at each corner's supply, with the reference extracted. Each corner takes 39 to 53 s on three cores (about 2 CPU-minutes).
 
 - **ngspice's reset restores the deck's temperature.** The block deck changed the supply with `alterparam` and `reset`, and set the temperature before the reset. Every fit run then ran at the header's 27 °C, the model came out flat over temperature and still met the circuit within 0.868 mV at tt. The temperature is now set after the reset, and the fit points differ.
 - **The extracted VREF bends up at the hot end.** With each pair fitted by an offset and a thermal-voltage term from five temperatures the fit missed its own points by 0.48 mV at tt. The extracted circuit rises 0.56 mV from 60 to 70 °C, and the NMOS pair, the first lvt pair and the divider all steepen there, which looks like junction and off-state leakage. The fit now uses eight temperatures, and each part has a square term and a leakage term exp((T − 70 °C)/10 °C). The largest fit residual of VREF is 9 µV at tt and 0.18 mV at fast_hot.
