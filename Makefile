@@ -14,6 +14,7 @@ test: unit flow_test pending layout flow signoff
 
 unit:
 	tclsh tests/figures_test.tcl
+	tclsh tests/model_test.tcl
 
 flow_test:
 	tclsh tests/flow_test.tcl
