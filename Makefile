@@ -3,7 +3,8 @@
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out signoff/nestar.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml))
 
-.PHONY: typical test unit layout layout_plot signoff pending device slopes crossings plots clean
+.PHONY: typical test unit layout layout_plot signoff pending device slopes crossings plots clean \
+	datasheet_table datasheet_test curves
 
 # MAIN JOB
 typical:
@@ -69,6 +70,17 @@ plots:
 # Picture of the drawn reference for the README; needs the klayout Python module
 layout_plot: layout
 	$(PYTHON_EXE) doc/plots/layout.py build/layout/nestar_ref.gds doc/plots/nestar_ref_layout.png
+
+# DATASHEET
+# Electrical table of doc/datasheet.md from one whole signoff run, named by RUN, for
+# example make datasheet_table RUN="CI run of commit 748d11a"
+DATASHEET_SPEC ?= build/signoff/nestar/spec
+datasheet_table:
+	@test -n "$(RUN)" || { echo "name the run: make datasheet_table RUN=\"CI run of commit ...\""; exit 1; }
+	tclsh doc/datasheet_table.tcl -run "$(RUN)" -spec $(DATASHEET_SPEC) -into doc/datasheet.md
+
+datasheet_test:
+	tclsh tests/datasheet_test.tcl
 
 clean:
 	rm -rf build
