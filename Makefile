@@ -81,6 +81,29 @@ datasheet_table:
 
 datasheet_test:
 	tclsh tests/datasheet_test.tcl
+	tclsh tests/curves_test.tcl
+
+# Datasheet curves and the tester's sequence at every corner, each bench at one corner
+# at a time (make -j2 curves runs two benches side by side). Figures go to
+# build/curves/BENCH.CORNER.txt, plot data to .dat beside them, plots to doc/plots.
+CURVE_CORNERS := tt slow_cold fast_hot fs_cold sf_hot
+CURVE_BENCHES := supply_sweep psrr_sweep tester
+# The rejection is read at the bottom of the supply range, as the specification's row is.
+curve_at_psrr_sweep := --at vdd=1.4
+curve_folder_psrr_sweep := _vdd_1.4
+curves: $(addprefix curves-,$(CURVE_BENCHES))
+	gnuplot doc/plots/curves.gp
+
+curves-%:
+	@mkdir -p build/curves; status=0; for corner in $(CURVE_CORNERS); do \
+		$(SIGNOFF) sim signoff/nestar.toml $* --corner $$corner $(curve_at_$*) \
+			> build/curves/$*.$$corner.log 2>&1 || status=1; \
+		tclsh bench/figures.tcl $* build/signoff/nestar.sim.$*/spec/$*/$$corner$(curve_folder_$*) \
+			> build/curves/$*.$$corner.txt 2>&1 || { status=1; echo "$* at $$corner: no figures"; }; \
+		awk '/^(supply|frequency) /{x=$$2} /^vref_mv =/{y=$$3} /^drift_uv =/{print x, y, $$3} \
+			/^psrr_db =/{print x, $$3}' build/curves/$*.$$corner.txt > build/curves/$*.$$corner.dat; \
+		grep -H "dead\|still moves" build/curves/$*.$$corner.txt; \
+	done; exit $$status
 
 clean:
 	rm -rf build

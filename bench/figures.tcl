@@ -28,7 +28,8 @@ namespace eval figures {
         idd_na 99999 error_pct 100 tc_within_80ppm 0 pin_error_mv 9999 \
         vref_shift_mv 9999 phase_margin_deg 0 copy_error_pct 100 \
         bufin_offset_mv 9999 branch_min_ratio 0 margin_mv -9999 \
-        open_idd_ratio 99999 open_pin_mv 9999 open_atest_mv 9999 restore_units -9999]
+        open_idd_ratio 99999 open_pin_mv 9999 open_atest_mv 9999 restore_units -9999 \
+        psrr_db 0]
     # The restoring current is judged outside this window around the live VREF.
     variable restore_window 0.05
     # A kick that delivers less than this charge does not test the recovery.
@@ -703,6 +704,142 @@ proc figures::bench_open_pins {folder} {
     }
     set path [file join $folder open.dat]
     emit open_atest_mv [expr {1e3 * abs([pair [read_pairs $path] atest_v $path])}]
+}
+
+# CURVES
+# VREF at each supply level. supply.dat columns: vdd vref vref_early fire. A level
+# still settling is printed with its drift over the last 0.5 ms, for the plot to show,
+# and the sensitivity over the sweep is made only when every level has settled.
+proc figures::bench_supply_sweep {folder} {
+    variable vref_low
+    variable vref_high
+    variable fire_share
+    variable settle_limit
+    set names {vref_mv}
+    set reason [alive_file $folder]
+    if {$reason ne ""} { emit_failing $names $reason; return }
+    set path [file join $folder supply.dat]
+    set table [read_table $path]
+    set vdds [column $table vdd $path]
+    if {[minimum $vdds] > 1.4 + 1e-3 || [maximum $vdds] < 1.95 - 1e-3} {
+        error "$path: supply steps do not cover 1.4 to 1.95 V"
+    }
+    foreach vdd $vdds fire [column $table fire $path] vref [column $table vref $path] {
+        if {$fire > $fire_share * $vdd} { emit_failing $names [format "start-up fires at %.3f V" $vdd]; return }
+        if {$vref < $vref_low || $vref > $vref_high} {
+            emit_failing $names [format "VREF %.4f V at %.3f V" $vref $vdd]
+            return
+        }
+    }
+    set vrefs [column $table vref $path]
+    set settled 1
+    foreach vdd $vdds vref $vrefs early [column $table vref_early $path] {
+        puts [format "supply %.3f" $vdd]
+        emit vref_mv [expr {1e3 * $vref}]
+        emit drift_uv [expr {1e6 * ($vref - $early)}]
+        if {abs($vref - $early) > $settle_limit} { set settled 0 }
+    }
+    if {$settled} {
+        emit sensitivity_ppm_per_v [line_ppm_per_v $vdds $vrefs]
+    } else {
+        puts "VREF still moves at the end of a level, so no sensitivity is made"
+    }
+}
+
+# Rejection of each supply tone. tones.dat columns: frequency vdd_sin vdd_cos vref_sin
+# vref_cos (V); window.dat: drift_v_per_s, the straight drift of VREF over the window.
+proc figures::bench_psrr_sweep {folder} {
+    set names {psrr_db}
+    set reason [alive_file $folder]
+    if {$reason ne ""} { emit_failing $names $reason; return }
+    set path [file join $folder tones.dat]
+    set table [read_table $path]
+    set frequencies [column $table frequency $path]
+    for {set i 1} {$i < [llength $frequencies]} {incr i} {
+        if {[lindex $frequencies $i] <= [lindex $frequencies [expr {$i - 1}]]} {
+            error "$path: frequencies not ascending at row [expr {$i + 1}]"
+        }
+    }
+    set window [file join $folder window.dat]
+    set drift [pair [read_pairs $window] drift_v_per_s $window]
+    set rejections {}
+    foreach frequency $frequencies vdd_sin [column $table vdd_sin $path] vdd_cos [column $table vdd_cos $path] \
+            vref_sin [column $table vref_sin $path] vref_cos [column $table vref_cos $path] {
+        set supply [expr {hypot($vdd_sin, $vdd_cos)}]
+        set output [expr {hypot($vref_sin, $vref_cos)}]
+        if {$supply <= 0} { error [format "%s: no supply tone at %g Hz" $path $frequency] }
+        if {$output <= 0} { error [format "%s: no part of VREF at %g Hz" $path $frequency] }
+        lappend rejections [expr {20.0 * log10($output / $supply)}]
+    }
+    emit drift_uv_per_ms [expr {1e3 * $drift}]
+    foreach frequency $frequencies rejection $rejections {
+        puts [format "frequency %g" $frequency]
+        emit psrr_db $rejection
+    }
+}
+
+# TESTER SEQUENCE
+# Time from the start of a window until a waveform last leaves the band around its
+# value at the window's end.
+proc figures::settle_time {times values from to band} {
+    if {$to <= $from} { error "window $from to $to is empty" }
+    if {$band <= 0} { error "settling band $band is not positive" }
+    set final [interpolate $times $values $to]
+    set last $from
+    foreach time $times value $values {
+        if {$time < $from || $time > $to} continue
+        if {abs($value - $final) > $band} { set last $time }
+    }
+    return [expr {$last - $from}]
+}
+
+# dwells.dat lines: "code node from_s to_s pin_v node_v", read 50 us before the end;
+# wave.dat columns: time pin itest; after.dat: vref_v, atest_v and idd_a in normal
+# mode after test_en has fallen. atest is settled within 0.5 mV, a tenth of the
+# test-pin limit, and itest within 1 %.
+proc figures::bench_tester {folder} {
+    set names {pin_error_mv}
+    set reason [alive_file $folder]
+    if {$reason ne ""} { emit_failing $names $reason; return }
+    set alive [read_pairs [file join $folder alive.dat]]
+    set path [file join $folder wave.dat]
+    set table [read_table $path]
+    set times [column $table time $path]
+    set pins [column $table pin $path]
+    set currents [column $table itest $path]
+    set path [file join $folder dwells.dat]
+    if {![file readable $path]} { error "missing file $path" }
+    set channel [open $path]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    if {[llength $lines] == 0} { error "$path: no dwells" }
+    set results {}
+    foreach line $lines {
+        if {[llength $line] != 6} { error "$path: garbled line '$line'" }
+        lassign $line code node from to pin tapped
+        if {$node ni {vref ve vg1}} { error "$path: unknown node '$node'" }
+        foreach value [list $code $from $to $pin $tapped] { number $value $path }
+        set reading [expr {$to - 50e-6}]
+        set current [interpolate $times $currents $reading]
+        if {$current <= 0} { error "$path: itest $current A at the end of the $node dwell is not positive" }
+        lappend results [list [expr {int($code)}] $node [expr {1e3 * abs($pin - $tapped)}] [expr {1e3 * $pin}] \
+            [expr {1e6 * [settle_time $times $pins $from $reading 0.5e-3]}] [expr {1e9 * $current}] \
+            [expr {1e6 * [settle_time $times $currents $from $reading [expr {0.01 * $current}]]}]]
+    }
+    set path [file join $folder after.dat]
+    set after [read_pairs $path]
+    foreach result $results {
+        lassign $result code node error pin atest_settle current itest_settle
+        puts "selection $code $node"
+        emit pin_error_mv $error
+        emit pin_mv $pin
+        emit atest_settle_us $atest_settle
+        emit itest_na $current
+        emit itest_settle_us $itest_settle
+    }
+    emit vref_return_mv [expr {1e3 * abs([pair $after vref_v $path] - [pair $alive vref_v alive.dat])}]
+    emit atest_off_mv [expr {1e3 * [pair $after atest_v $path]}]
+    emit idd_after_na [expr {1e9 * [pair $after idd_a $path]}]
 }
 
 # MAIN

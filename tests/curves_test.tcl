@@ -1,0 +1,74 @@
+#!/usr/bin/env tclsh
+# Known-answer tests of the curve benches of bench/figures.tcl. Exits non-zero on any failure.
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+
+set failures 0
+set count 0
+
+proc check {name condition} {
+    global failures count
+    incr count
+    if {![uplevel 1 [list expr $condition]]} {
+        incr ::failures
+        puts "FAIL $name"
+    }
+}
+
+proc near {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance}
+}
+
+proc raises {script pattern} {
+    if {![catch {uplevel 1 $script} message]} { return 0 }
+    string match $pattern $message
+}
+
+source [file join $root bench figures.tcl]
+
+# SETTLING TIME
+# A 100 us exponential, sampled every 1 us, enters a 1 mV band of a 1 V step at
+# 100 us * ln(1000) = 690.8 us, from either side.
+set times {}
+set rising {}
+set falling {}
+for {set k 0} {$k <= 2000} {incr k} {
+    set time [expr {$k * 1e-6}]
+    lappend times $time
+    lappend rising [expr {1.0 - exp(-$time / 100e-6)}]
+    lappend falling [expr {exp(-$time / 100e-6)}]
+}
+check settle_rising {[near [figures::settle_time $times $rising 0 2e-3 1e-3] 690e-6 1e-9]}
+check settle_falling {[near [figures::settle_time $times $falling 0 2e-3 1e-3] 690e-6 1e-9]}
+check settle_late_start {[near [figures::settle_time $times $rising 200e-6 2e-3 1e-3] 490e-6 1e-9]}
+set ringing $rising
+lset ringing 1500 0.99
+check settle_late_excursion {[near [figures::settle_time $times $ringing 0 2e-3 1e-3] 1500e-6 1e-9]}
+check settle_empty_window {[raises {figures::settle_time $times $rising 1e-3 1e-3 1e-3} "*empty*"]}
+check settle_no_band {[raises {figures::settle_time $times $rising 0 2e-3 0} "*not positive*"]}
+
+# RUN FOLDERS
+# Each case holds a bench name, the data files and the expected output. An expected
+# output that starts with "error:" must make the script fail with that text and print
+# no figure.
+set script [file join $root bench figures.tcl]
+foreach folder [lsort [glob -type d [file join $root tests cases curves *]]] {
+    set name [file tail $folder]
+    set channel [open [file join $folder bench]]
+    set bench [string trim [read $channel]]
+    close $channel
+    set channel [open [file join $folder expected.txt]]
+    set expected [string trim [read $channel]]
+    close $channel
+    set failed [catch {exec tclsh $script $bench $folder 2>@1} output]
+    set output [string trim $output]
+    if {[string match "error:*" $expected]} {
+        set text [string trim [string range $expected 6 end]]
+        check case_$name {$failed && [string first $text $output] >= 0 && [string first " = " $output] < 0}
+    } else {
+        check case_$name {!$failed && $output eq $expected}
+    }
+}
+
+puts "curves tests: [expr {$count - $failures}] of $count passed"
+exit [expr {$failures > 0}]
