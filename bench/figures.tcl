@@ -793,20 +793,39 @@ proc figures::settle_time {times values from to band} {
     return [expr {$last - $from}]
 }
 
+# Greatest distance of a waveform from a level over from..to.
+proc figures::peak_deviation {times values from to level} {
+    set peak {}
+    foreach time $times value $values {
+        if {$time < $from || $time > $to} continue
+        set deviation [expr {abs($value - $level)}]
+        if {$peak eq "" || $deviation > $peak} { set peak $deviation }
+    }
+    if {$peak eq ""} { error "no samples from $from to $to" }
+    return $peak
+}
+
 # dwells.dat lines: "code node from_s to_s pin_v node_v", read 50 us before the end;
-# wave.dat columns: time pin itest; after.dat: vref_v, atest_v and idd_a in normal
-# mode after test_en has fallen. atest is settled within 0.5 mV, a tenth of the
-# test-pin limit, and itest within 1 %.
+# wave.dat columns: time pin itest vref; events.dat: enable_s, disable_s and end_s of
+# test mode and the run; after.dat: atest_v and idd_a at the end, in normal mode.
+# atest is settled within 0.5 mV, a tenth of the test-pin limit, and itest within 1 %.
+# VREF is held against its value before test mode.
 proc figures::bench_tester {folder} {
     set names {pin_error_mv}
     set reason [alive_file $folder]
     if {$reason ne ""} { emit_failing $names $reason; return }
     set alive [read_pairs [file join $folder alive.dat]]
+    set before [pair $alive vref_v alive.dat]
     set path [file join $folder wave.dat]
     set table [read_table $path]
     set times [column $table time $path]
     set pins [column $table pin $path]
     set currents [column $table itest $path]
+    set vrefs [column $table vref $path]
+    set path [file join $folder events.dat]
+    set events [read_pairs $path]
+    foreach name {enable_s disable_s end_s} { set $name [pair $events $name $path] }
+    if {!($enable_s < $disable_s && $disable_s + 2e-3 <= $end_s)} { error "$path: events out of order" }
     set path [file join $folder dwells.dat]
     if {![file readable $path]} { error "missing file $path" }
     set channel [open $path]
@@ -828,6 +847,8 @@ proc figures::bench_tester {folder} {
     }
     set path [file join $folder after.dat]
     set after [read_pairs $path]
+    set atest_off [pair $after atest_v $path]
+    set idd_after [pair $after idd_a $path]
     foreach result $results {
         lassign $result code node error pin atest_settle current itest_settle
         puts "selection $code $node"
@@ -837,9 +858,12 @@ proc figures::bench_tester {folder} {
         emit itest_na $current
         emit itest_settle_us $itest_settle
     }
-    emit vref_return_mv [expr {1e3 * abs([pair $after vref_v $path] - [pair $alive vref_v alive.dat])}]
-    emit atest_off_mv [expr {1e3 * [pair $after atest_v $path]}]
-    emit idd_after_na [expr {1e9 * [pair $after idd_a $path]}]
+    emit vref_test_peak_mv [expr {1e3 * [peak_deviation $times $vrefs $enable_s $disable_s $before]}]
+    emit vref_exit_peak_mv [expr {1e3 * [peak_deviation $times $vrefs $disable_s $end_s $before]}]
+    emit vref_return_2ms_mv [expr {1e3 * abs([interpolate $times $vrefs [expr {$disable_s + 2e-3}]] - $before)}]
+    emit vref_return_end_mv [expr {1e3 * abs([interpolate $times $vrefs $end_s] - $before)}]
+    emit atest_off_mv [expr {1e3 * $atest_off}]
+    emit idd_after_na [expr {1e9 * $idd_after}]
 }
 
 # MAIN
