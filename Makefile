@@ -83,22 +83,29 @@ datasheet_test:
 	tclsh tests/datasheet_test.tcl
 	tclsh tests/curves_test.tcl
 
-# Datasheet curves and the tester's sequence at every corner, each bench at one corner
-# at a time (make -j2 curves runs two benches side by side). Figures go to
-# build/curves/BENCH.CORNER.txt, plot data to .dat beside them, plots to doc/plots.
+# Datasheet curves and the tester's sequence at every corner, each curve at one corner
+# at a time (make -j2 curves runs two side by side). Figures go to
+# build/curves/CURVE.CORNER.txt, plot data to .dat beside them, plots to doc/plots.
+# tester27 is the tester's sequence at each corner's process at 1.8 V and 27 C, where
+# the production tester reads the die. Each curve has its own out folder, since
+# signoff sim empties it first.
 CURVE_CORNERS := tt slow_cold fast_hot fs_cold sf_hot
-CURVE_BENCHES := supply_sweep psrr_sweep tester
+CURVES := supply_sweep psrr_sweep tester tester27
+curve_bench_tester27 := tester
 # The rejection is read at the bottom of the supply range, as the specification's row is.
 curve_at_psrr_sweep := --at vdd=1.4
 curve_folder_psrr_sweep := _vdd_1.4
-curves: $(addprefix curves-,$(CURVE_BENCHES))
+curve_at_tester27 := --at vdd=1.8 --at temp=27
+curve_folder_tester27 := _temp_27.0_vdd_1.8
+curves: $(addprefix curves-,$(CURVES))
 	gnuplot doc/plots/curves.gp
 
 curves-%:
-	@mkdir -p build/curves; status=0; for corner in $(CURVE_CORNERS); do \
-		$(SIGNOFF) sim signoff/nestar.toml $* --corner $$corner $(curve_at_$*) \
-			> build/curves/$*.$$corner.log 2>&1 || status=1; \
-		tclsh bench/figures.tcl $* build/signoff/nestar.sim.$*/spec/$*/$$corner$(curve_folder_$*) \
+	@mkdir -p build/curves; bench=$(or $(curve_bench_$*),$*); status=0; \
+	for corner in $(CURVE_CORNERS); do \
+		$(SIGNOFF) sim signoff/nestar.toml $$bench --corner $$corner $(curve_at_$*) \
+			--out build/signoff/nestar.curve.$* > build/curves/$*.$$corner.log 2>&1 || status=1; \
+		tclsh bench/figures.tcl $$bench build/signoff/nestar.curve.$*/spec/$$bench/$${corner}$(curve_folder_$*) \
 			> build/curves/$*.$$corner.txt 2>&1 || { status=1; echo "$* at $$corner: no figures"; }; \
 		awk '/^(supply|frequency) /{x=$$2} /^vref_mv =/{y=$$3} /^drift_uv =/{print x, y, $$3} \
 			/^psrr_db =/{print x, $$3}' build/curves/$*.$$corner.txt > build/curves/$*.$$corner.dat; \

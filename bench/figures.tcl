@@ -805,7 +805,7 @@ proc figures::peak_deviation {times values from to level} {
     return $peak
 }
 
-# dwells.dat lines: "code node from_s to_s pin_v node_v", read 50 us before the end;
+# dwells.dat lines: "code node from_s to_s pin_v node_v idd_a", read 50 us before the end;
 # wave.dat columns: time pin itest vref; events.dat: enable_s, disable_s and end_s of
 # test mode and the run; after.dat: atest_v and idd_a at the end, in normal mode.
 # atest is settled within 0.5 mV, a tenth of the test-pin limit, and itest within 1 %.
@@ -834,29 +834,31 @@ proc figures::bench_tester {folder} {
     if {[llength $lines] == 0} { error "$path: no dwells" }
     set results {}
     foreach line $lines {
-        if {[llength $line] != 6} { error "$path: garbled line '$line'" }
-        lassign $line code node from to pin tapped
+        if {[llength $line] != 7} { error "$path: garbled line '$line'" }
+        lassign $line code node from to pin tapped idd
         if {$node ni {vref ve vg1}} { error "$path: unknown node '$node'" }
-        foreach value [list $code $from $to $pin $tapped] { number $value $path }
+        foreach value [list $code $from $to $pin $tapped $idd] { number $value $path }
         set reading [expr {$to - 50e-6}]
         set current [interpolate $times $currents $reading]
         if {$current <= 0} { error "$path: itest $current A at the end of the $node dwell is not positive" }
         lappend results [list [expr {int($code)}] $node [expr {1e3 * abs($pin - $tapped)}] [expr {1e3 * $pin}] \
             [expr {1e6 * [settle_time $times $pins $from $reading 0.5e-3]}] [expr {1e9 * $current}] \
-            [expr {1e6 * [settle_time $times $currents $from $reading [expr {0.01 * $current}]]}]]
+            [expr {1e6 * [settle_time $times $currents $from $reading [expr {0.01 * $current}]]}] \
+            [expr {1e6 * $idd}]]
     }
     set path [file join $folder after.dat]
     set after [read_pairs $path]
     set atest_off [pair $after atest_v $path]
     set idd_after [pair $after idd_a $path]
     foreach result $results {
-        lassign $result code node error pin atest_settle current itest_settle
+        lassign $result code node error pin atest_settle current itest_settle idd
         puts "selection $code $node"
         emit pin_error_mv $error
         emit pin_mv $pin
         emit atest_settle_us $atest_settle
         emit itest_na $current
         emit itest_settle_us $itest_settle
+        emit idd_test_ua $idd
     }
     emit vref_test_peak_mv [expr {1e3 * [peak_deviation $times $vrefs $enable_s $disable_s $before]}]
     emit vref_exit_peak_mv [expr {1e3 * [peak_deviation $times $vrefs $disable_s $end_s $before]}]

@@ -45,7 +45,7 @@ echo "ve_v $&ve_live" >> alive.dat
 
 * DWELLS
 * Each line: test_sel code, tapped node, dwell start and end, then pin and node
-* 50 us before the end.
+* 50 us before the end, and the supply current over the 0.5 ms before that.
 let node_vref = v(vref)
 let node_ve = v(xdut.ve)
 let node_vg1 = v(xdut.vg1)
@@ -59,8 +59,10 @@ foreach node $dwell_nodes
   let reading = to - 50u
   meas tran pin find v(atest) at=$&reading
   meas tran tapped find node_{$node} at=$&reading
-  echo "$&index $node $&from $&to $&pin $&tapped" >> dwells.dat
-  unlet pin tapped
+  let quiet = reading - 0.5m
+  meas tran idd_dwell avg idd from=$&quiet to=$&reading
+  echo "$&index $node $&from $&to $&pin $&tapped $&idd_dwell" >> dwells.dat
+  unlet pin tapped idd_dwell
   let index = index + 1
 end
 
