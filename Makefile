@@ -86,6 +86,8 @@ datasheet_test:
 # Datasheet curves and the tester's sequence at every corner, each curve at one corner
 # at a time (make -j2 curves runs two side by side). Figures go to
 # build/curves/CURVE.CORNER.txt, plot data to .dat beside them, plots to doc/plots.
+# A supply curve's data are: supply, VREF (mV), drift over the last 0.5 ms (uV), and
+# VREF less its value at 1.4 V (mV).
 # tester27 is the tester's sequence at each corner's process at 1.8 V and 27 C, where
 # the production tester reads the die. Each curve has its own out folder, since
 # signoff sim empties it first.
@@ -107,8 +109,9 @@ curves-%:
 			--out build/signoff/nestar.curve.$* > build/curves/$*.$$corner.log 2>&1 || status=1; \
 		tclsh bench/figures.tcl $$bench build/signoff/nestar.curve.$*/spec/$$bench/$${corner}$(curve_folder_$*) \
 			> build/curves/$*.$$corner.txt 2>&1 || { status=1; echo "$* at $$corner: no figures"; }; \
-		awk '/^(supply|frequency) /{x=$$2} /^vref_mv =/{y=$$3} /^drift_uv =/{print x, y, $$3} \
-			/^psrr_db =/{print x, $$3}' build/curves/$*.$$corner.txt > build/curves/$*.$$corner.dat; \
+		awk '/^(supply|frequency) /{x=$$2} /^vref_mv =/{y=$$3; if (first == "") first = y} \
+			/^drift_uv =/{print x, y, $$3, y - first} /^psrr_db =/{print x, $$3}' \
+			build/curves/$*.$$corner.txt > build/curves/$*.$$corner.dat; \
 		grep -H "dead\|still moves" build/curves/$*.$$corner.txt; \
 	done; exit $$status
 

@@ -9,12 +9,12 @@ set key outside right
 
 # VREF AGAINST SUPPLY
 set output 'doc/plots/vref_supply.png'
-set title 'VREF against supply (supply_sweep bench, extracted reference)'
+set title 'VREF change from its value at 1.4 V (supply_sweep bench, extracted reference)'
 set xlabel 'supply (V)'
-set ylabel 'VREF (mV)'
+set ylabel 'VREF change (uV)'
 set xrange [1.38:1.97]
 plot for [corner in corners] sprintf('%s/supply_sweep.%s.dat', runs, corner) \
-    using 1:2 with linespoints title corner
+    using 1:($4 * 1e3) with linespoints title corner
 
 # SUPPLY REJECTION AGAINST FREQUENCY
 set output 'doc/plots/psrr_frequency.png'
