@@ -43,8 +43,8 @@ proc datasheet::toml_value {text where} {
 }
 
 # Returns a dict with the lists spec (one dict a row, in file order, each with its
-# source file under "file"), corner (names) and drawn (cells with a layout),
-# following includes first.
+# source file under "file"), corner (names), drawn (cells with a layout) and name
+# (the configuration's, which prefixes its pending keys), following includes first.
 proc datasheet::read_config {path {seen {}}} {
     if {![file readable $path]} { error "missing configuration $path" }
     if {$path in $seen} { error "$path includes itself" }
@@ -56,6 +56,7 @@ proc datasheet::read_config {path {seen {}}} {
     set corners {}
     set drawn {}
     set includes {}
+    set name [file rootname [file tail $path]]
     set section top
     set current {}
     set pending_array ""
@@ -88,14 +89,16 @@ proc datasheet::read_config {path {seen {}}} {
             if {$section in {spec corner cell}} { error "$where: garbled line '$trimmed'" }
             continue
         }
-        if {$section eq "other" || ($section eq "top" && $key ne "include")} {
+        if {$section eq "other" || ($section eq "top" && $key ni {include name})} {
             if {[string index [string trim $text] 0] eq "\[" && [string first "\]" $text] < 0} {
                 set pending_array $text
             }
             continue
         }
         set value [toml_value $text $where]
-        if {$section eq "top"} {
+        if {$section eq "top" && $key eq "name"} {
+            set name $value
+        } elseif {$section eq "top"} {
             lappend includes $value
         } else {
             dict set current $key $value
@@ -119,7 +122,7 @@ proc datasheet::read_config {path {seen {}}} {
             error "[dict get $spec file]: row [dict get $spec name] has no limit"
         }
     }
-    return [dict create spec $specs corner $corners drawn $drawn]
+    return [dict create spec $specs corner $corners drawn $drawn name $name]
 }
 
 # SIGNOFF OUTPUT
@@ -321,7 +324,7 @@ proc datasheet::table {run spec_folder config_path pending_path} {
     set values [read_values [file join $spec_folder values.csv] $corners]
     set verdicts [read_verdicts [file join $spec_folder table.md]]
     set reasons [read_pending $pending_path]
-    set prefix [file rootname [file tail $config_path]]
+    set prefix [dict get $config name]
 
     set names {}
     foreach spec [dict get $config spec] { lappend names [dict get $spec name] }

@@ -80,6 +80,12 @@ check known_run_line {[string match "Figures of the test run, *" $text]}
 check known_tc_row {[string first "| `tc` | Temperature coefficient, box method, 0 to 70 C at 1.8 V | 17.79 (fast_hot vdd=1.8) | 23.38 | no figure (fs_cold vdd=1.8) | ppm/C | ≤ 60 | schematic | not met |" $text] >= 0}
 check known_reason {[string first "- `tc`: unmet at two corners, extracted: 83.7 ppm/C at slow_cold." $text] >= 0}
 
+# Pending keys carry the configuration's name, which may differ from its file's.
+set text [datasheet::table "test run" $cases/known $cases/named_config/nestar.toml $cases/named_config/pending]
+check named_config {[string first "- `tc`: unmet at two corners" $text] >= 0}
+set text [datasheet::table "test run" $cases/known $cases/named_config/nestar.toml $pending]
+check named_config_wrong_prefix {[string first "- `tc`: not listed in signoff/pending." $text] >= 0}
+
 # MISSING AND GARBLED INPUTS
 check missing_values {[raises {table_of missing_values} "*missing file*values.csv*"]}
 check missing_table {[raises {table_of missing_table} "*missing file*table.md*"]}
