@@ -2,7 +2,7 @@
 
 NESTAR is an always-on, resistorless sub-bandgap voltage reference for the sleep domain of a sub-GHz radio, on SKY130. It runs from the raw battery rail (1.4 to 1.95 V), gives VREF near 0.59 V from 0 to 70 °C, and draws about 33 nA at 1.8 V and 27 °C. There is no trim, so every figure below is untrimmed. A buffered test mode puts VE, VG1 or VREF on one pin and a 1:1 copy of the core unit current on another, so that the production tester can screen every die.
 
-The core is the self-cascode sub-bandgap circuit of *Resistorless sub-bandgap voltage reference with self-cascode PTAT and BJT bias* (Sections II and III), sized for SKY130 as described in the core design note. The emitter voltage VE of a vertical PNP is halved by two stacked subthreshold NMOS devices to give VG1, and three self-cascode PTAT pairs add a PTAT voltage on top of VG1 to give VREF.
+The core is the self-cascode sub-bandgap circuit of *Resistorless sub-bandgap voltage reference with self-cascode PTAT and BJT bias* (Sections II and III), sized for SKY130 as worked in *nestar_ref core design*. The emitter voltage VE of a vertical PNP is halved by two stacked subthreshold NMOS devices to give VG1, and three self-cascode PTAT pairs add a PTAT voltage on top of VG1 to give VREF.
 
 Every figure names the run that made it. `nestar_ref` (core, mirror network, well servos, start-up) is simulated from its extracted layout in every run named here. The mux, test buffer, decoder and pin pull-downs are not drawn and are simulated from their schematics.
 
@@ -217,10 +217,10 @@ The limits are four-sigma limits at the extreme processes, so they reject a die 
 
 ## Departures from the named devices
 
-The specification names nfet_01v8, pfet_01v8 and pnp_05v5 for the circuit. NESTAR departs from this in two places, for the reasons worked in the core design note.
+The specification names nfet_01v8, pfet_01v8 and pnp_05v5 for the circuit. NESTAR departs from this in two places, for the reasons worked in *nestar_ref core design*.
 
 - The four PMOS self-cascode devices (M4 to M7), their well servos and the input pair of the test buffer are pfet_01v8_lvt, the low-threshold flavour of the same 1.8 V PMOS. At 1 nA a pfet_01v8 with W/L = 100 needs a VSG of 0.59 V (tt) to 0.66 V (ss, 0 °C), while the PMOS pairs sit between 0.33 and 0.6 V, so their gates would have to be below vss. The buffer input must follow VE up to about 0.69 V at 1.4 V, slow and cold, which a pfet_01v8 pair cannot reach.
-- M2 and M3, the NMOS self-cascode pair, sit in their own p-well tied to VG1 inside a deep n-well. With their bulk at vss the body effect of M3 kept the node above the pair too low, and the sink under the first PMOS pair was left with 88 mV at slow_cold and 62 mV at sf_hot against the 0.1 V it needs. With the p-well at VG1 the stack divides VE by 2 rather than by n + 1, so VREF is about 0.59 V instead of the 0.45 V that the plan assumed.
+- M2 and M3, the NMOS self-cascode pair, sit in their own p-well tied to VG1 inside a deep n-well. With their bulk at vss the body effect of M3 kept the node above the pair too low, and the sink under the first PMOS pair was left with 88 mV at slow_cold and 62 mV at sf_hot against the 0.1 V it needs. With the p-well at VG1 the stack divides VE by 2 rather than by n + 1, so VREF is about 0.59 V rather than the 0.45 V that division by n + 1 would give.
 
 ## Runs
 
