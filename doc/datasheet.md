@@ -40,7 +40,7 @@ Test mode is a tester function. VREF is not held to its normal-mode accuracy whi
 
 The table is written by `make datasheet_table RUN="..."` from signoff's output of one whole run (`spec/values.csv` for the figures, `spec/table.md` for the verdict of each row) and from the rows of `signoff/nestar.toml` and the specification's rows it includes. Min and max are taken over the five corners and, for the mismatch rows, over the 50 fixed-seed samples at tt. Typ is the value at tt, or the worst value at tt where a row has several there (one per selection, dwell, device or sample). "No figure" is the value that a bench prints when the core was not live or VREF had not settled, so the row has no real reading at that corner.
 
-The corners are tt (1.8 V, 27 °C), slow_cold (ss, 1.4 V, 0 °C, high R and C), fast_hot (ff, 1.95 V, 70 °C, low R and C), fs_cold (fs, 1.4 V, 0 °C) and sf_hot (sf, 1.95 V, 70 °C), unless a row names its own supply or temperature. The Netlist column is signoff's label of the run. It reads "schematic" wherever a deck holds a block that is simulated from its schematic, even though `nestar_ref` is extracted there, and "configured" where the deck holds the extracted `nestar_ref` alone.
+The corners are tt (1.8 V, 27 °C), slow_cold (ss, 1.4 V, 0 °C, high R and C), fast_hot (ff, 1.95 V, 70 °C, low R and C), fs_cold (fs, 1.4 V, 0 °C) and sf_hot (sf, 1.95 V, 70 °C), unless a row names its own supply or temperature. The Netlist column is signoff's own label from `values.csv`. It reads "schematic" for every row whose deck also holds the blocks that are simulated from their schematics, although `nestar_ref` is extracted in those decks too. It reads "configured" for the restore row alone, whose deck holds the extracted `nestar_ref` and no other block.
 
 <!-- electrical table, written by make datasheet_table -->
 Figures of the CI run of commit 748d11a, read from its spec/values.csv and spec/table.md by `make datasheet_table`. Simulated from the extracted layout: nestar_ref. Every other block is simulated from its schematic.
