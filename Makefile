@@ -3,21 +3,23 @@
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out signoff/nestar.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml))
 
-.PHONY: typical test unit flow_test layout layout_plot signoff pending flow logic_netlist device slopes crossings plots clean
+.PHONY: typical test unit layout layout_plot signoff pending flow logic_netlist device slopes crossings plots clean \
+	datasheet_table curves
 
 # MAIN JOB
 typical:
 	$(SIGNOFF) sim signoff/nestar.toml function --corner tt
 
 # EVERYTHING CI RUNS
-test: unit flow_test pending layout flow signoff
+test: unit pending layout flow signoff
 
+# Tests of the measurement, fitting, flow-report and datasheet scripts
 unit:
 	tclsh tests/figures_test.tcl
+	tclsh tests/curves_test.tcl
 	tclsh tests/model_test.tcl
-
-flow_test:
 	tclsh tests/flow_test.tcl
+	tclsh tests/datasheet_test.tcl
 
 pending:
 	@echo "== signoff/pending"
@@ -83,6 +85,46 @@ plots:
 # Picture of the drawn reference for the README; needs the klayout Python module
 layout_plot: layout
 	$(PYTHON_EXE) doc/plots/layout.py build/layout/nestar_ref.gds doc/plots/nestar_ref_layout.png
+
+# DATASHEET
+# Electrical table of doc/datasheet.md from one whole signoff run, named by RUN, for
+# example make datasheet_table RUN="CI run of commit 748d11a"
+DATASHEET_SPEC ?= build/signoff/nestar/spec
+datasheet_table:
+	@test -n "$(RUN)" || { echo "name the run: make datasheet_table RUN=\"CI run of commit ...\""; exit 1; }
+	tclsh doc/datasheet_table.tcl -run "$(RUN)" -spec $(DATASHEET_SPEC) -into doc/datasheet.md
+
+# Datasheet curves and the tester's sequence at every corner, each curve at one corner
+# at a time (make -j2 curves runs two side by side). Figures go to
+# build/curves/CURVE.CORNER.txt, plot data to .dat beside them, plots to doc/plots.
+# A supply curve's data are: supply, VREF (mV), drift over the last 0.5 ms (uV), and
+# VREF less its value at 1.4 V (mV).
+# tester27 is the tester's sequence at each corner's process at 1.8 V and 27 C, where
+# the production tester reads the die. Each curve has its own out folder, since
+# signoff sim empties it first.
+CURVE_CORNERS := tt slow_cold fast_hot fs_cold sf_hot
+CURVES := supply_sweep psrr_sweep tester tester27
+curve_bench_tester27 := tester
+# The rejection is read at the bottom of the supply range, as the specification's row is.
+curve_at_psrr_sweep := --at vdd=1.4
+curve_folder_psrr_sweep := _vdd_1.4
+curve_at_tester27 := --at vdd=1.8 --at temp=27
+curve_folder_tester27 := _temp_27.0_vdd_1.8
+curves: $(addprefix curves-,$(CURVES))
+	gnuplot doc/plots/curves.gp
+
+curves-%:
+	@mkdir -p build/curves; bench=$(or $(curve_bench_$*),$*); status=0; \
+	for corner in $(CURVE_CORNERS); do \
+		$(SIGNOFF) sim signoff/nestar.toml $$bench --corner $$corner $(curve_at_$*) \
+			--out build/signoff/nestar.curve.$* > build/curves/$*.$$corner.log 2>&1 || status=1; \
+		tclsh bench/figures.tcl $$bench build/signoff/nestar.curve.$*/spec/$$bench/$${corner}$(curve_folder_$*) \
+			> build/curves/$*.$$corner.txt 2>&1 || { status=1; echo "$* at $$corner: no figures"; }; \
+		awk '/^(supply|frequency) /{x=$$2} /^vref_mv =/{y=$$3; if (first == "") first = y} \
+			/^drift_uv =/{print x, y, $$3, y - first} /^psrr_db =/{print x, $$3}' \
+			build/curves/$*.$$corner.txt > build/curves/$*.$$corner.dat; \
+		grep -H "dead\|still moves" build/curves/$*.$$corner.txt; \
+	done; exit $$status
 
 clean:
 	rm -rf build
