@@ -2,11 +2,13 @@ NESTAR line sensitivity: supply stepped from 1.4 to 1.95 V under a live core
 .include cells/nestar.spice
 
 * SUPPLY
-* 1.4 V from 100 us, then 50 mV steps every 4 ms from 5 ms, with 10 us edges
-Vsupply supply 0 PWL(0 0 100u 1.4 5m 1.40 5.01m 1.45 9m 1.45 9.01m 1.50 13m 1.50
-+ 13.01m 1.55 17m 1.55 17.01m 1.60 21m 1.60 21.01m 1.65 25m 1.65 25.01m 1.70 29m 1.70
-+ 29.01m 1.75 33m 1.75 33.01m 1.80 37m 1.80 37.01m 1.85 41m 1.85 41.01m 1.90 45m 1.90
-+ 45.01m 1.95)
+* 1.4 V from 100 us, then 50 mV steps every 10 ms from 20 ms, with 10 us edges
+* The first level waits 20 ms and each later one 10 ms, because at slow_cold and
+* fs_cold VREF still moved by more than 20 uV at the end of 4 ms levels.
+Vsupply supply 0 PWL(0 0 100u 1.4 20m 1.40 20.01m 1.45 30m 1.45 30.01m 1.50 40m 1.50
++ 40.01m 1.55 50m 1.55 50.01m 1.60 60m 1.60 60.01m 1.65 70m 1.65 70.01m 1.70 80m 1.70
++ 80.01m 1.75 90m 1.75 90.01m 1.80 100m 1.80 100.01m 1.85 110m 1.85 110.01m 1.90
++ 120m 1.90 120.01m 1.95)
 Rsupply supply vdd 10
 
 * NORMAL MODE, TEST PINS PULLED LOW BY THE TESTER
@@ -25,14 +27,14 @@ Vitest itest 0 0.5
 
 .control
 save vref v(vdd) i(vsupply) v(xdut.xref.fire) v(xdut.ve)
-tran 2u 49.1m 0 20u uic
+tran 2u 130.1m 0 20u uic
 
 let idd = -i(vsupply)
-meas tran idd_live avg idd from=4m to=5m
-meas tran vdd_live find v(vdd) at=5m
-meas tran fire_live find v(xdut.xref.fire) at=5m
-meas tran vref_live find v(vref) at=5m
-meas tran ve_live find v(xdut.ve) at=5m
+meas tran idd_live avg idd from=19m to=20m
+meas tran vdd_live find v(vdd) at=20m
+meas tran fire_live find v(xdut.xref.fire) at=20m
+meas tran vref_live find v(vref) at=20m
+meas tran ve_live find v(xdut.ve) at=20m
 echo "idd_a $&idd_live" > alive.dat
 echo "vdd_v $&vdd_live" >> alive.dat
 echo "fire_v $&fire_live" >> alive.dat
@@ -41,7 +43,7 @@ echo "ve_v $&ve_live" >> alive.dat
 
 * Each level is read at the end of its dwell and 0.5 ms before it.
 echo "vdd vref vref_early fire" > line.dat
-compose level_end values 5m 9m 13m 17m 21m 25m 29m 33m 37m 41m 45m 49m
+compose level_end values 20m 30m 40m 50m 60m 70m 80m 90m 100m 110m 120m 130m
 let index = 0
 while index < 12
   let at_end = level_end[index]
