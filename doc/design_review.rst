@@ -150,7 +150,37 @@ The first whole circuit was then read again (cells, benches, pending list, desig
      - The servo runs while the start-up fires, so the wells climb with the chain. Its sense copy is 4/1 µm and its floor device a quarter of M4.
      - startup row, with VREF read over the whole waveform; line, psrr and test_vref_shift rows at slow_cold
    * - 26
-     - At fs_cold the wells still need about 0.3 V after release at one unit current net, and a faster servo rings into the high state, because a rising well first pushes VSG of M4 the wrong way through the gate coupling. VREF peaks 5.3 % high at 2 ms after the ramp, and line, PSRR, tc and the test-mode shift make no figure or miss there.
+     - At fs_cold the wells still need about 0.3 V after release at one unit current net, and a faster servo rings into the high state, because a rising well first pushes VSG of M4 the wrong way through the gate coupling. VREF peaks 5.3 % high at 2 ms after the ramp, and PSRR, tc and the test-mode shift make no figure or miss there.
      - serious
      - None yet. Ten variants of the servo and the start-up are recorded in the design notes; a different well target per process or a well sense that does not couple into the gate lines is left.
-     - line, psrr, tc, test_vref_shift and settling rows, pending at fs_cold
+     - psrr, tc, test_vref_shift and settling rows, pending at fs_cold
+   * - 27
+     - The loop-gain bench took an AC sweep around its own operating point, which on the extracted reference was another DC solution at tt, slow_cold and fs_cold, so the stability row was refused there.
+     - serious
+     - Fifteen 1 mV tones from 2 to 100 kHz are injected in series at inn on a live transient, and T = −v(atest)/v(inn) is read at each tone by correlation. At fast_hot and sf_hot it agrees with the AC sweep within 0.1°.
+     - buffer_stability row at five corners (buffer_loop bench)
+   * - 28
+     - A decoder of standard cells has no delayed rise of sel_ve and sel_vg1 and no late fall of buf_en, so a change between VE and VG1 and the exit from test mode lose their break-before-make.
+     - serious
+     - The slow-rise stages move into the mux requests and a slow-fall stage into the buffer enable. The testmode bench enters and leaves test mode with VE selected.
+     - testmode bench (test_pin, test_vref_shift, test_branch, test_exit_shift); logic bench in Icarus
+   * - 29
+     - Leaving test mode dips VREF by 3.1 mV at 0.2 ms and leaves it 0.9 mV low 1 ms later at tt. When the itest switch opens, icopy rises to vdd and the copy's gate charge lifts pgate by 3.4 mV.
+     - moderate
+     - None kept. Steering the copy to vss while the switch is open halved the peak but left 0.82 mV at 1 ms for one more unit current; cutting the buffer pair earlier changed nothing.
+     - test_exit_shift row, pending
+   * - 30
+     - The restoring current 50 mV above VREF rests on the high detector, which does not fire there extracted (x 54 mV above xrep at tt), so only 0.9 units return.
+     - moderate
+     - None kept. A detector ratio of 3 met the row at tt, fast_hot and sf_hot but fired on the cold start-up overshoot.
+     - restore row, pending
+   * - 31
+     - The line bench held each supply level for 4 ms, and at slow_cold and fs_cold VREF still moved at the end of each level, so no figure was made.
+     - minor
+     - The first level waits 20 ms and each later one 10 ms.
+     - line row at five corners
+   * - 32
+     - The model's pair terms are fitted from block runs, so a ratio slip that leaves the core live is absorbed: with one M7 unit too many the agreement stayed at 0.054 mV at tt (schematic scratch copy).
+     - minor
+     - The model bench prints each pair's fitted excess over its design ratio, which such a slip moves (0.468 to 0.138 thermal voltages). A slip that takes the core out of its live state (an eighth VREF-source unit) fails the agreement row.
+     - fault_model; pair excess figures of the model bench
