@@ -187,3 +187,8 @@ The figures are from `signoff sim signoff/nestar.toml model` at each corner's su
 - **A run that cannot give a value is no catch.** signoff reads a command bench that exits non-zero as a run without a value, and a planted fault that only makes the bench exit does not count as caught. A dead or unsettled run therefore prints 9999 for model.vref_error_mv and returns normally, while a failed simulation or a missing or garbled file still stops the bench with an error.
 - **The fit absorbs a ratio slip that leaves the core live.** Each pair's fitted excess takes up any change of its ratio, so the agreement does not move. With one M7 unit too many (S6/S7 = 2/4, schematic run in a scratch copy) the agreement at tt stayed at 0.054 mV, while the fitted excess of the top pair fell from 0.468 to 0.138 φt and the model's tc rose from 22.9 to 31.9 ppm/°C. The bench prints each pair's excess (pairN_excess_phit, 0.33 to 0.66 φt over the five corners), and no row holds it yet.
 - **One VREF-source unit too many takes the core out of its live state.** With eight units instead of seven, KCL at x leaves M3 no current (I3 = I4 + I2 − I5 = I + 6I − 7I), x follows VREF, and the start-up's high-state pull fights the chain. In a scratch copy with the slip in the netlist and the layout (the planted model fault), the extracted circuit hunted around 0.65 V with VREF moving by up to 42 mV over the last 2 ms at tt, and the model bench printed 9999 at tt and fs_cold.
+
+## Datasheet curves
+
+- **Supply levels of 5 ms do not settle at fs_cold.** The first supply_sweep deck held each 50 mV level for 5 ms, and VREF still moved by 31 to 35 µV over the last 0.5 ms of each level at fs_cold. A development deck with one step from 1.4 to 1.95 V settled to within 30 µV about 8 ms after the step. Levels of 10 ms settle to within 1 µV at every corner (supply_sweep, `make -j2 curves` at 570e53c, extracted reference). The line bench now uses the same levels.
+- **Test mode moves VREF more than the dwell readings show.** The tester bench sees VREF move by 2.5 to 4.2 mV at its peak on entering test mode and by 2.4 to 7.1 mV on leaving it, within 1.32 mV 2 ms after leaving and within 0.24 mV 10 ms after (slow_cold) (tester bench, `make -j2 curves` at 570e53c, extracted reference). The testmode bench reads VREF at the end of each 1 ms dwell and 0.95 ms after the exit. The datasheet keeps test mode for the tester.
