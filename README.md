@@ -1,6 +1,6 @@
 # NESTAR
 
-NESTAR is the always-on voltage reference of the sleep domain of a sub-GHz radio, on SKY130. It is a resistorless sub-bandgap reference that draws about 34 nA from the raw battery rail (1.4 to 1.95 V) and holds VREF near 0.6 V from 0 to 70 °C. A buffered test mode lets the production tester read VE, VG1 or VREF on one pin and a 1:1 copy of the core current on another. There is no trim, so every figure is untrimmed.
+NESTAR is the always-on voltage reference of the sleep domain of a sub-GHz radio, on SKY130. It is a resistorless sub-bandgap reference that draws about 33 nA from the raw battery rail (1.4 to 1.95 V) and holds VREF near 0.6 V from 0 to 70 °C. A buffered test mode lets the production tester read VE, VG1 or VREF on one pin and a 1:1 copy of the core current on another. There is no trim, so every figure is untrimmed.
 
 The core is the self-cascode sub-bandgap circuit of *Resistorless sub-bandgap voltage reference with self-cascode PTAT and BJT bias* (Sections II and III), sized for SKY130. The emitter voltage of a vertical PNP is divided by two stacked subthreshold NMOS devices, which also set its bias through a mirror of gain K1. Three self-cascode PTAT pairs, one NMOS and two lvt PMOS, add a PTAT voltage on top with current reuse. A servo holds the n-well of each lvt pair so that its upper device stays about six thermal voltages into weak inversion at every process. The sizing is worked in `doc/core_design.md`.
 
@@ -35,44 +35,52 @@ The core is the self-cascode sub-bandgap circuit of *Resistorless sub-bandgap vo
 
 ## Results
 
-Every figure below is from the CI run (`.ci/run` on a clean clone with an empty HOME) of commit 748d11a (later commits change only documents and drop one unused procedure of `bench/figures.tcl`), 678 s of wall time on 8 cores, with `nestar_ref` simulated from its extracted layout and the other blocks from their schematics. The corners are tt (1.8 V, 27 °C), slow_cold (ss, 1.4 V, 0 °C), fast_hot (ff, 1.95 V, 70 °C), fs_cold (fs, 1.4 V, 0 °C) and sf_hot (sf, 1.95 V, 70 °C). `signoff run signoff/nestar.toml` ends in SIGNOFF OPEN: every row not met is listed with its reason and attempts in `signoff/pending`. `signoff run signoff/ref.toml` ends in SIGNOFF PASS.
+Every figure below is from the CI run (`.ci/run` on a clean clone with an empty HOME) of commit e81557f, 1296 s of wall time on 8 cores, with `nestar_ref` simulated from its extracted layout and the other blocks from their schematics (the decoder is the routed standard-cell netlist of the stock flow). The corners are tt (1.8 V, 27 °C), slow_cold (ss, 1.4 V, 0 °C), fast_hot (ff, 1.95 V, 70 °C), fs_cold (fs, 1.4 V, 0 °C) and sf_hot (sf, 1.95 V, 70 °C). `signoff run signoff/nestar.toml` ends in SIGNOFF OPEN: every row not met is listed with its reason and attempts in `signoff/pending`. `signoff run signoff/ref.toml` ends in SIGNOFF PASS. The full table, with min, typ and max, is in the datasheet (`doc/datasheet.md`).
 
 | Row | Limit | tt | Other corners | Status |
 |---|---|---|---|---|
 | VREF after start-up | 350 to 650 mV | 593.8 mV | 583.7 (slow_cold) to 620.1 mV (sf_hot) | met |
 | Temperature coefficient, box, 0 to 70 °C, 1.8 V | ≤ 60 ppm/°C | 23.4 | 17.8 (fast_hot), 56.0 (sf_hot), 83.7 (slow_cold), no figure at fs_cold | met at three corners |
-| Line sensitivity, 1.4 to 1.95 V | ≤ 3000 ppm/V | 511 | 901 (fast_hot), 610 (sf_hot), no figure at the cold corners | met at three corners |
+| Line sensitivity, 1.4 to 1.95 V | ≤ 3000 ppm/V | 527 | 590 (slow_cold) to 908 (fs_cold) | met |
 | Supply rejection at 100 Hz, 1.4 V | ≤ −45 dB | −47.5 | −52.8 (fast_hot), −58.7 (sf_hot), −38.9 (slow_cold), −29.7 (fs_cold) | met at three corners |
 | Supply current, normal mode, 1.8 V, 27 °C | ≤ 100 nA | 33.4 nA | tt only | met |
 | VREF error 1 ms after a 100 µs ramp | ≤ 1 % | 0.41 % | 2.44 % (slow_cold), 7.01 % (fs_cold) | met at three corners |
 | Mismatch σ/µ of VREF, 50 samples | ≤ 1 % | 0.68 % | tt only | met |
-| Test pin against the selected node | ≤ 5 mV | 0.012 mV | 0.171 mV (fs_cold) | met |
-| VREF shift on entering test mode | ≤ 0.5 mV | 0.038 mV | 0.956 (slow_cold), 31.1 mV (fs_cold) | met at three corners |
-| Buffer phase margin, 100 kΩ ∥ 50 pF | ≥ 45° | refused | 51.4° (fast_hot), 57.5° (sf_hot), refused at the cold corners | met at two corners |
+| Test pin against the selected node | ≤ 5 mV | 0.012 mV | 0.129 mV (fs_cold) | met |
+| VREF shift on entering test mode | ≤ 0.5 mV | 0.037 mV | 0.973 (slow_cold), 31.1 mV (fs_cold) | met at three corners |
+| Buffer phase margin, 100 kΩ ∥ 50 pF | ≥ 45° | 56.9° | 51.5° (fast_hot) to 88.5° (fs_cold) | met |
+| Model VREF against the extracted circuit, 0 to 70 °C | ≤ 1 mV | 0.054 mV | 0.010 (sf_hot) to 0.193 mV (fast_hot) | met |
+| Failures of the logic bench, Icarus | 0 | 0 | no corner | met |
+| Unknown outputs of the reset test, Icarus | 0 | 0 | no corner | met |
+| Worst slack of the routed decoder, slow and fast corners, 5 % derate | ≥ 0 ns | 2.573 ns | no corner | met |
+| Routing and DRC violations of the routed decoder | 0 | 0 | no corner | met |
 | Stretch: tc at typical | ≤ 25 ppm/°C | 23.4 | tt only | met |
 | Stretch: mismatch samples at 80 ppm/°C or less | ≥ 98 % | 100 % | tt only | met |
 
-The misses at slow_cold and fs_cold share one cause. There the unit current is 0.3 and 0.16 nA, and the reference settles for milliseconds after its start-up: the servo lifts the lvt wells at about one unit current, and the extracted wiring slows the mirror loop. "No figure" means that VREF was still moving when the bench read it. "Refused" means that the loop-gain bench's small-signal operating point was not the live state of the extracted reference.
+The misses at slow_cold and fs_cold share one cause. There the unit current is 0.3 and 0.16 nA, and the reference settles for milliseconds after its start-up: the servo lifts the lvt wells at about one unit current, and the extracted wiring slows the mirror loop. "No figure" means that VREF was still moving when the bench read it. The model bench, whose start-ups run 20 ms and are checked settled, gives a model tc of 82.5 ppm/°C at slow_cold and 177.6 at fs_cold, within 0.1 mV of the whole circuit.
 
 The project adds rows of its own, held at every corner.
 
 | Row | Limit | tt | Other corners | Status |
 |---|---|---|---|---|
-| VREF error 1 ms after a 10 ms ramp | ≤ 1 % | 0.005 % | 4.94 % (slow_cold), 12.4 % (fs_cold) | met at three corners |
+| VREF error 1 ms after a 10 ms ramp | ≤ 1 % | 0.005 % | 4.93 % (slow_cold), 12.4 % (fs_cold) | met at three corners |
 | VREF error 1 ms after a 100 µs dip to 0.6 V | ≤ 1 % | 0.012 % | 0.16 % (slow_cold), 11.4 % (fs_cold) | met at four corners |
 | VREF error 1 ms after a step between 1.4 and 1.95 V | ≤ 1 % | 0.013 % | 0.58 % (slow_cold), 2.42 % (fs_cold) | met at four corners |
 | Least restoring current with VREF held outside ±50 mV | ≥ 1 unit | 0.90 | 0.81 (sf_hot) to 0.95 (slow_cold), fs_cold not settled | not met |
 | VREF error 1 ms after 3 pC into VREF | ≤ 1 % | 2.87 % | met at fast_hot and sf_hot, 33.1 % (fs_cold), slow_cold no value | met at two corners |
+| VREF 0.95 ms after leaving test mode on VE | ≤ 0.5 mV | 0.899 mV | 0.407 (fast_hot), 0.330 (sf_hot), 3.36 (slow_cold), 32.9 mV (fs_cold) | met at two corners |
 | Buffer input on VREF in normal mode | ≤ 1 mV | 0 mV | 0 mV | met |
 | itest against the core unit current, at 0 V and vdd − 0.4 V | ≤ 5 % | 1.30 % | 1.43 % (slow_cold) | met |
-| Least copy current over a selection change, over its settled value | ≥ 0.5 | 0.997 | 0.996 (fast_hot) | met |
+| Least copy current over a selection change, over its settled value | ≥ 0.5 | 0.997 | 0.997 or more | met |
 | Saturation margin of every core and mirror device | ≥ 0 mV | 75.0 mV | 6.7 mV (fast_hot) | met |
-| Test-pin error of each of 50 mismatch samples | ≤ 5 mV | 3.13 mV | tt only | met |
+| Test-pin error of each of 50 mismatch samples | ≤ 5 mV | 2.44 mV | tt only | met |
 | Supply current with the test pins open, over driven low | ≤ 1.02 | 1.000 | 1.000 | met |
 | Open test pin level | ≤ 100 mV | 2.90 mV | 3.36 mV (sf_hot) | met |
 | atest with the test pins open | ≤ 1 mV | 0.0003 mV | 0.001 mV (sf_hot) | met |
 
-The crossings (`doc/crossings.md`) add misses at fs_hot and ss, 0 °C with low capacitance. The SystemVerilog model, the logic in SystemVerilog with its flow, the datasheet, the model fault and the logic fault are not built yet; their rows stand in `signoff/pending`.
+The test-pin error of the mismatch samples was 3.13 mV at worst in the run before: the mux and buffer gained devices, so the fixed seeds draw other samples (offset σ 0.92 mV now, 1.06 mV before).
+
+The planted faults fault_layout (`signoff/ref.toml`), fault_model and fault_logic are caught. fault_startup is listed in `signoff/pending`, since the startup row it fails misses at the cold corners without it. fault_model takes the core out of its live state, which the model bench reports; a ratio slip that leaves the core live is absorbed by the model's fit (design notes, section Model). The crossings (`doc/crossings.md`) add misses at fs_hot and ss, 0 °C with low capacitance.
 
 ![VREF against temperature](doc/plots/vref_temperature.png)
 
@@ -93,8 +101,10 @@ The plots are written by `doc/plots/plots.gp` (`make plots`) from the data of th
 | `make slopes` | the slopes and window table of `doc/core_design.md`, schematic, every process |
 | `make -j5 crossings` | the crossings of `doc/crossings.md` |
 | `make plots` | the plots below from the last `signoff run` (needs gnuplot) |
+| `make curves` | the datasheet's curves and the tester's sequence at every corner (`make -j4 curves` runs four side by side; needs gnuplot) |
+| `make datasheet_table RUN="..."` | the datasheet's electrical table from the last `signoff run`, named after that run |
 
-`signoff` is a tool this project needs. It runs the benches at every corner and holds each figure to its row. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which CI prints. The CI run also needs ngspice, Magic, Netgen, KLayout, tclsh and make, the SKY130 kit in `$PDK_ROOT`, and for the decoder OpenROAD, Yosys and the stock OpenROAD flow in `$FLOW_HOME`.
+`signoff` is a tool this project needs. It runs the benches at every corner and holds each figure to its row. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which CI prints. The CI run also needs ngspice, Magic, Netgen, KLayout, tclsh and make, the SKY130 kit in `$PDK_ROOT`, Icarus Verilog 13 or newer for the model and the logic bench, and for the decoder OpenROAD, Yosys and the stock OpenROAD flow in `$FLOW_HOME`.
 
 ## Layout
 
@@ -118,7 +128,9 @@ The circuit uses nfet_01v8, pfet_01v8, pfet_01v8_lvt, pnp_05v5_W0p68L0p68 and ca
 | `cells/` | one SPICE subcircuit a file; `nestar.spice` is the top, which decks include |
 | `bench/` | ngspice decks, and `figures.tcl`, which turns the data they write into figures |
 | `layout/` | the Magic script of `nestar_ref` |
-| `flow/` | the stock-flow configuration, constraints and script of the test decoder (`rtl/`) |
+| `rtl/` | the test decoder in SystemVerilog |
+| `model/` | the timed real-number SystemVerilog model, fitted and checked by `bench/model.tcl` |
+| `flow/` | the stock-flow configuration, constraints and script of the test decoder |
 | `signoff/` | the configurations, the locked rows and corners, the crossings, and `pending` |
-| `tests/` | tests of `figures.tcl` (cases in `tests/cases/`) and the planted faults (`tests/faults/`) |
-| `doc/` | core design, design notes, design review, crossings, plots |
+| `tests/` | tests of the measurement, fitting, flow and datasheet scripts (cases in `tests/cases/`), the logic bench and reset test (`tests/logic/`), and the planted faults (`tests/faults/`) |
+| `doc/` | datasheet, core design, design notes, design review, crossings, plots |
