@@ -3,26 +3,7 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 
-set failures 0
-set count 0
-
-proc check {name condition} {
-    global failures count
-    incr count
-    if {![uplevel 1 [list expr $condition]]} {
-        incr ::failures
-        puts "FAIL $name"
-    }
-}
-
-proc near {value expected tolerance} {
-    expr {abs($value - $expected) <= $tolerance}
-}
-
-proc raises {script pattern} {
-    if {![catch {uplevel 1 $script} message]} { return 0 }
-    string match $pattern $message
-}
+source [file join $root tests harness.tcl]
 
 source [file join $root bench figures.tcl]
 
@@ -70,5 +51,4 @@ foreach folder [lsort [glob -type d [file join $root tests cases curves *]]] {
     }
 }
 
-puts "curves tests: [expr {$count - $failures}] of $count passed"
-exit [expr {$failures > 0}]
+finish curves

@@ -5,22 +5,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
 source [file join $root doc datasheet_table.tcl]
 
-set failures 0
-set count 0
-
-proc check {name condition} {
-    global failures count
-    incr count
-    if {![uplevel 1 [list expr $condition]]} {
-        incr ::failures
-        puts "FAIL $name"
-    }
-}
-
-proc raises {script pattern} {
-    if {![catch {uplevel 1 $script} message]} { return 0 }
-    string match $pattern $message
-}
+source [file join $root tests harness.tcl]
 
 set cases tests/cases/datasheet
 set config $cases/config/nestar.toml
@@ -115,5 +100,4 @@ check splice_old_gone {[string first "old table" $spliced] < 0}
 check splice_keeps_text {[string match "*Text before.*-->\nFigures of the test run*<!-- end of electrical table -->\n\nText after.\n" $spliced]}
 check splice_no_markers {[raises {datasheet::splice $cases/splice/no_markers.md "table"} "*no marker lines*"]}
 
-puts "datasheet tests: [expr {$count - $failures}] of $count passed"
-exit [expr {$failures > 0}]
+finish datasheet

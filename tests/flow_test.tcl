@@ -4,22 +4,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root flow figures.tcl]
 
-set failures 0
-set count 0
-
-proc check {name condition} {
-    global failures count
-    incr count
-    if {[catch {uplevel 1 [list expr $condition]} held] || !$held} {
-        incr ::failures
-        puts "FAIL $name"
-    }
-}
-
-proc raises {script pattern} {
-    if {![catch {uplevel 1 $script} message]} { return 0 }
-    string match $pattern $message
-}
+source [file join $root tests harness.tcl]
 
 proc figures_of {name} {
     set folder [file join $::root tests cases flow $name]
@@ -57,5 +42,4 @@ check drc_disagrees {[raises {figures_of drc_disagrees} "*lists 2 violations*"]}
 check one_corner {[raises {flowfig::figures [list $root/tests/cases/flow/clean/timing_slow.rpt] \
     $root/tests/cases/flow/clean/route_log.txt $root/tests/cases/flow/clean/5_route_drc.rpt} "*one timing report a corner*"]}
 
-puts "flow tests: [expr {$count - $failures}] of $count passed"
-exit [expr {$failures > 0}]
+finish flow

@@ -6,26 +6,7 @@ source [file join $root bench model.tcl]
 source [file join $root tests logic run.tcl]
 set cases [file join $root tests cases model]
 
-set failures 0
-set count 0
-
-proc check {name condition} {
-    global failures count
-    incr count
-    if {![uplevel 1 [list expr $condition]]} {
-        incr ::failures
-        puts "FAIL $name"
-    }
-}
-
-proc near {value expected tolerance} {
-    expr {abs($value - $expected) <= $tolerance}
-}
-
-proc raises {script pattern} {
-    if {![catch {uplevel 1 $script} message]} { return 0 }
-    string match $pattern $message
-}
+source [file join $root tests harness.tcl]
 
 # LEAST SQUARES
 set xs {-2 -1 0 1 2 3}
@@ -184,5 +165,4 @@ if {[catch {model::read_model_sweep [model::run_model $folder $parameters 1.6 $t
     check model_equations {[llength $sweep] == 3 && $worst < 1e-8}
 }
 
-puts "model tests: [expr {$count - $failures}] of $count passed"
-exit [expr {$failures > 0}]
+finish model
