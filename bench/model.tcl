@@ -335,9 +335,28 @@ proc model::header {} {
         ".include $env(SIGNOFF_NETLIST)"] \n]
 }
 
-# One start-up at each temperature and supply, recorded after the run. Blocks are
-# wired as in cells/nestar.spice, with the reference instantiated alone so that its
-# inner nets can be probed.
+# The reference wired to its next stages as in cells/nestar.spice, instantiated alone so
+# that its inner nets can be probed, with the wire estimates and the loads of the benches
+proc model::stages {} {
+    return {Xdut vdd 0 vref ve vg1 icopy nestar_ref
+Xmux vdd 0 vref ve vg1 bufin icopy itest sel_vref sel_ve sel_vg1 copy_en tap nestar_mux
+Xbuffer vdd 0 bufin atest atest buf_en tap nestar_buffer
+Xlogic vdd 0 test_en test_sel1 test_sel0 sel_vref sel_ve sel_vg1 copy_en buf_en nestar_logic
+
+* LOADS
+Cwire_ve ve 0 10f
+Cwire_vg1 vg1 0 10f
+Cwire_vref vref 0 20f
+Cwire_bufin bufin 0 10f
+Cwire_icopy icopy 0 10f
+Cvref vref 0 1p
+XMgate 0 vref 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Ratest atest 0 100k
+Catest atest 0 50p
+Vitest itest 0 0.5}
+}
+
+# One start-up at each temperature and supply, recorded after the run.
 proc model::block_deck {title conditions} {
     variable stop_s
     variable settle_span_s
@@ -353,24 +372,9 @@ Rsel1 test_sel1 0 1k
 Rsel0 test_sel0 0 1k
 
 * REFERENCE AND ITS NEXT STAGES
-Xdut vdd 0 vref ve vg1 icopy nestar_ref
-Xmux vdd 0 vref ve vg1 bufin icopy itest sel_vref sel_ve sel_vg1 copy_en tap nestar_mux
-Xbuffer vdd 0 bufin atest atest buf_en tap nestar_buffer
-Xlogic vdd 0 test_en test_sel1 test_sel0 sel_vref sel_ve sel_vg1 copy_en buf_en nestar_logic
-
-* LOADS
+} [stages] {
 * The copy is read at the itest level of test mode, so that the unit current is known
 * at every temperature; the mux switch on icopy stays open.
-Cwire_ve ve 0 10f
-Cwire_vg1 vg1 0 10f
-Cwire_vref vref 0 20f
-Cwire_bufin bufin 0 10f
-Cwire_icopy icopy 0 10f
-Cvref vref 0 1p
-XMgate 0 vref 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Ratest atest 0 100k
-Catest atest 0 50p
-Vitest itest 0 0.5
 Vicopy icopy 0 0.5
 .param supply=1.8
 
@@ -472,23 +476,7 @@ Rsel1 sel1_drive test_sel1 1k
 Vsel0 sel0_drive 0 $sel0
 Rsel0 sel0_drive test_sel0 1k
 
-Xdut vdd 0 vref ve vg1 icopy nestar_ref
-Xmux vdd 0 vref ve vg1 bufin icopy itest sel_vref sel_ve sel_vg1 copy_en tap nestar_mux
-Xbuffer vdd 0 bufin atest atest buf_en tap nestar_buffer
-Xlogic vdd 0 test_en test_sel1 test_sel0 sel_vref sel_ve sel_vg1 copy_en buf_en nestar_logic
-
-* LOADS
-Cwire_ve ve 0 10f
-Cwire_vg1 vg1 0 10f
-Cwire_vref vref 0 20f
-Cwire_bufin bufin 0 10f
-Cwire_icopy icopy 0 10f
-Cvref vref 0 1p
-XMgate 0 vref 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Ratest atest 0 100k
-Catest atest 0 50p
-Vitest itest 0 0.5
-
+[stages]
 .control
 set num_threads=1
 set temp = $temp
