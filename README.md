@@ -35,7 +35,7 @@ The core is the self-cascode sub-bandgap circuit of *Resistorless sub-bandgap vo
 
 ## Results
 
-Every figure below is from the CI run (`.ci/run` on a clean clone with an empty HOME) of commit e81557f, 1296 s of wall time on 8 cores, with `nestar_ref` simulated from its extracted layout and the other blocks from their schematics (the decoder is the routed standard-cell netlist of the stock flow). The corners are tt (1.8 V, 27 °C), slow_cold (ss, 1.4 V, 0 °C), fast_hot (ff, 1.95 V, 70 °C), fs_cold (fs, 1.4 V, 0 °C) and sf_hot (sf, 1.95 V, 70 °C). `signoff run signoff/nestar.toml` ends in SIGNOFF OPEN: every row not met is listed with its reason and attempts in `signoff/pending`. `signoff run signoff/ref.toml` ends in SIGNOFF PASS. The full table, with min, typ and max, is in the datasheet (`doc/datasheet.md`).
+Every figure below is from the CI run (`.ci/run` on a clean clone with an empty HOME) of commit e81557f, 1296 s of wall time on 8 cores, with `nestar_ref` simulated from its extracted layout and the other blocks from their schematics (the decoder is the routed standard-cell netlist of the stock flow). The corners are tt (1.8 V, 27 °C), slow_cold (ss, 1.4 V, 0 °C), fast_hot (ff, 1.95 V, 70 °C), fs_cold (fs, 1.4 V, 0 °C) and sf_hot (sf, 1.95 V, 70 °C). `signoff run signoff/nestar.toml` ends in SIGNOFF OPEN: every row not met is listed with its reason and attempts in `signoff/pending`. `signoff run signoff/ref.toml` ends in SIGNOFF PASS. The CI run of commit d258b43, after the test scripts were given one shared set of check procedures and the model bench one procedure for its fit-deck netlist, gave every figure the same, in 1273 s. The full table, with min, typ and max, is in the datasheet (`doc/datasheet.md`).
 
 | Row | Limit | tt | Other corners | Status |
 |---|---|---|---|---|

@@ -238,5 +238,6 @@ The specification names nfet_01v8, pfet_01v8 and pnp_05v5 for the circuit. NESTA
 | Run | What it made | Netlist |
 |---|---|---|
 | CI run of commit e81557f (`.ci/run`, `signoff run` whole) | the electrical table, VREF against temperature, start-up, the mismatch spreads, the open-pin levels, the model figures | `nestar_ref` extracted, other blocks schematic |
+| CI run of commit d258b43 (`.ci/run`, `signoff run` whole) | the same figures as the run of e81557f, value for value (`spec/values.csv` compared) | `nestar_ref` extracted, other blocks schematic |
 | `make -j4 curves` at commit e81557f | VREF against supply, supply rejection against frequency, the test-mode timing and readings | `nestar_ref` extracted, other blocks schematic |
 | `make layout` | the area | drawn |
