@@ -29,26 +29,6 @@ check settle_empty_window {[raises {figures::settle_time $times $rising 1e-3 1e-
 check settle_no_band {[raises {figures::settle_time $times $rising 0 2e-3 0} "*not positive*"]}
 
 # RUN FOLDERS
-# Each case holds a bench name, the data files and the expected output. An expected
-# output that starts with "error:" must make the script fail with that text and print
-# no figure.
-set script [file join $root bench figures.tcl]
-foreach folder [lsort [glob -type d [file join $root tests cases curves *]]] {
-    set name [file tail $folder]
-    set channel [open [file join $folder bench]]
-    set bench [string trim [read $channel]]
-    close $channel
-    set channel [open [file join $folder expected.txt]]
-    set expected [string trim [read $channel]]
-    close $channel
-    set failed [catch {exec tclsh $script $bench $folder 2>@1} output]
-    set output [string trim $output]
-    if {[string match "error:*" $expected]} {
-        set text [string trim [string range $expected 6 end]]
-        check case_$name {$failed && [string first $text $output] >= 0 && [string first " = " $output] < 0}
-    } else {
-        check case_$name {!$failed && $output eq $expected}
-    }
-}
+run_cases [file join $root bench figures.tcl] [file join $root tests cases curves] 0
 
 finish curves

@@ -103,25 +103,6 @@ check number_nan {[raises {figures::number nan x} "*not a number*"]}
 check number_text {[raises {figures::number 0.4x x} "*not a number*"]}
 
 # RUN FOLDERS
-# Each case holds a bench name, the data files and the expected output. An expected
-# output that starts with "error:" must make the script fail with that text.
-set script [file join $root bench figures.tcl]
-foreach folder [lsort [glob -type d [file join $root tests cases figures *]]] {
-    set name [file tail $folder]
-    set channel [open [file join $folder bench]]
-    set bench [string trim [read $channel]]
-    close $channel
-    set channel [open [file join $folder expected.txt]]
-    set expected [string trim [read $channel]]
-    close $channel
-    set failed [catch {exec tclsh $script $bench $folder 2>@1} output]
-    set output [string trim $output]
-    if {[string match "error:*" $expected]} {
-        set text [string trim [string range $expected 6 end]]
-        check case_$name {$failed && [string first $text $output] >= 0}
-    } else {
-        check case_$name {!$failed && $output eq $expected}
-    }
-}
+run_cases [file join $root bench figures.tcl] [file join $root tests cases figures]
 
 finish figures
