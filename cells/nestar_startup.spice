@@ -12,6 +12,11 @@ XCfire vdd fire sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 
 * SENSE
 XMsense fire vg1 vss vss sky130_fd_pr__nfet_01v8 w=6 l=8 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* Ends the kick once the chain is thrown high. Past a live core, at 1.95 V the kick
+* runs on for tens of us and throws the chain to over 1 V. The ve device keeps a chain
+* held up through vref from stopping the kick of a dead core.
+XMsensex fire x sensex vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMsensexe sensex ve vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * KICK
 * The pgate pull-down returns its current into ve, so ve rises with the mirror
@@ -49,10 +54,13 @@ XMrepbias xrep vg1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 
 * 1.6 % high 1 ms after the ramp.
 XMlowx lowdiode x lowtail vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMlowr low xrep lowtail vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMlowtail lowtail vg1 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMlowtail lowtail vg1 vss vss sky130_fd_pr__nfet_01v8 w=3 l=8 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMlowload_1 lowdiode lowdiode vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMlowload_2 low lowdiode vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMliftp lift low vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The clamp takes what low sinks beyond the mirror, so low stays within a VSG of vdd
+* and the lift stops as soon as x comes back, at any supply. liftp is 38 clamps.
+XMlowclamp low low vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMliftp lift low vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMliftn lift vg1 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * CHAIN LIFT
@@ -69,13 +77,20 @@ XMliftlim liftlim vg1 vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd
 * recovering from the pull 3 ms after the ramp.
 XMhighr highdiode xrep hightail vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMhighx high x hightail vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* Half a unit of tail, twice the low detector's, and a strong release below, so
-* that the pull ends soon after x falls through the threshold
-XMhightail hightail vg1 vss vss sky130_fd_pr__nfet_01v8 w=3 l=8 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* One unit of tail, so that the pull follows x within tens of us at 0 C
+XMhightail hightail vg1 vss vss sky130_fd_pr__nfet_01v8 w=6 l=8 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XMhighload_1 highdiode highdiode vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMhighload_2 high highdiode vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMpullp pull high vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMpulln pull vg1 vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* Current-mode output. Swung from rail to rail on a fraction of a unit, high and pull
+* held the pull on for 0.4 ms after x had come back at 0 C and 1.95 V. The clamp
+* takes what high sinks beyond the mirror, pullp is 76 clamps into the pull diode,
+* and the pull devices copy that diode.
+XMhighclamp high high vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMpullp pull high vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMpulln pull pull vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* About four units hold pull at vss until pullp exceeds them, so that no pull device
+* leaks into the live chain
+XMpullhold pull vg1 vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * CHAIN PULL-DOWN
 * A high chain is held up by g4, g6 and the wells, which a charge on vref lifts

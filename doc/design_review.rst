@@ -184,3 +184,8 @@ The first whole circuit was then read again (cells, benches, pending list, desig
      - minor
      - The model bench prints each pair's fitted excess over its design ratio, which such a slip moves (0.468 to 0.138 thermal voltages). A slip that takes the core out of its live state (an eighth VREF-source unit) fails the agreement row.
      - fault_model; pair excess figures of the model bench
+   * - 33
+     - A fast ramp to 1.95 V at 0 °C throws the chain high, and rail-to-rail detector outputs hold the pull 0.4 ms too long (25 % error).
+     - serious
+     - Current-mode detector outputs, and an x sense that ends the kick.
+     - startup_high_cold row

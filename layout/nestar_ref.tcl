@@ -937,7 +937,7 @@ set sense_p [device pfet_01v8 $sense_unit topc 1 botc 0]
 set copy_p [device pfet_01v8 $mirror_unit topc 1 botc 0]
 set copy_c [device pfet_01v8 $cascode_unit topc 1 botc 0]
 # right of the column's rows and of the lower start-up row, which is the wider
-set x_supply_tracks [expr {max($x_column + 50.0, $x_pairs + 158.0)}]
+set x_supply_tracks [expr {max($x_column + 50.0, $x_pairs + 179.0)}]
 foreach net {sense1 sense2 vss pcas vdd pgate} {
     set track(right_$net) $x_supply_tracks
     set x_supply_tracks [expr {$x_supply_tracks + $track_pitch}]
@@ -1037,14 +1037,15 @@ foreach {name w l drain gate source} {
     mrepbias 0.5 20 xrep vg1 vss
     mlowr 1 2 low xrep lowtail
     mlowx 4 2 lowdiode x lowtail
-    mlowtail 1.5 8 lowtail vg1 vss
+    mlowtail 3 8 lowtail vg1 vss
     mhighx 1 2 high x hightail
     mhighr 4 2 highdiode xrep hightail
-    mhightail 3 8 hightail vg1 vss
+    mhightail 6 8 hightail vg1 vss
     mliftlim 3 1 liftlim vg1 vss
     mliftsw 1 1 liftgate lift liftlim
     mliftn 1.5 1 lift vg1 vss
-    mpulln 6 1 pull vg1 vss
+    mpulln 0.42 8 pull pull vss
+    mpullhold 6 2 pull vg1 vss
     mpullw1lim 4 1 pullw1lim vg1 vss
     mpullw1 0.42 2 w1 pull pullw1lim
     mpullw2 0.42 2 w2 pull pullw2lim
@@ -1060,12 +1061,14 @@ lappend items {segment nwell}
 foreach {name w l drain gate source} {
     mlowload_1 1 2 lowdiode lowdiode vdd
     mlowload_2 1 2 low lowdiode vdd
-    mliftp 1 1 lift low vdd
+    mlowclamp 0.42 4 low low vdd
+    mliftp 2 0.5 lift low vdd
     mliftin 1 4 liftgate liftgate vdd
     mliftout 1 4 x liftgate vdd
     mhighload_1 1 2 highdiode highdiode vdd
     mhighload_2 1 2 high highdiode vdd
-    mpullp 0.42 1 pull high vdd
+    mhighclamp 0.42 4 high high vdd
+    mpullp 4 0.5 pull high vdd
 } { lappend items [list $name [fet pfet_01v8 $w $l] $drain $gate $source] }
 set y_lower_row [expr {$dnwell_top + 8.4}]
 set row [ringed_row ptap $x_startup $y_lower_row $items \
@@ -1099,6 +1102,8 @@ foreach {name w l drain gate source} {
     mkickc 0.42 1 pcas fire vss
     mkick 0.42 1 pgate fire ve
     msense 6 8 fire vg1 vss
+    msensex 0.42 8 fire x sensex
+    msensexe 1 1 sensex ve vss
 } { lappend items [list $name [fet nfet_01v8 $w $l] $drain $gate $source] }
 lappend items {*}[units mleak 4 $quarter leak vss vss]
 lappend items {segment nwell}
@@ -1118,8 +1123,8 @@ lappend column_nets pgate_lag
 set x_riser(pgate) [expr {$x_startup - 1.2}]
 set x_riser(pcas) [expr {$x_startup - 2.2}]
 set row [ringed_row ptap $x_startup [expr {[lindex [dict get $lower_row ring] 3] + 1.8}] $items \
-    {fire leak boostlim laghalf ve | vss | lag boost | pgate | vdd | pcas} \
-    {fire vg1 | vss | boost lag leak pgate_lag} [array get x_riser]]
+    {fire leak boostlim laghalf sensex ve | vss | lag boost | pgate | vdd | pcas} \
+    {fire vg1 x ve | vss | boost lag leak pgate_lag} [array get x_riser]]
 set upper_row $row
 
 # Cfire over the upper row, where fire is, with the bottom plate dropped onto the

@@ -116,6 +116,6 @@ The PMOS outputs are low-voltage cascodes. Their gate `pcas` comes from a one-un
 
 ## Start-up
 
-The start-up is static and has 45 devices. Its dead-core reference is the leakage of an NMOS at zero gate drive, mirrored onto `fire`, so it follows the NMOS corner and temperature of the sense device, which is a copy of the core's unit. A 6 × 6 µm MIM from vdd lifts `fire` during the supply ramp, when the leakage alone would take milliseconds. While `fire` is high it pulls `pcas` to vss and `pgate` into `ve`. Returning the kick current into `ve` rather than vss raises VE together with the mirror, so M2 conducts and the PTAT chain comes up from below. A lag detector (1.5 mirror units against one sink unit) boosts `pgate` by a limited amount after a dip leaves the mirror behind the sinks.
+The start-up is static and has 50 devices. Its dead-core reference is the leakage of an NMOS at zero gate drive, mirrored onto `fire`, so it follows the NMOS corner and temperature of the sense device, which is a copy of the core's unit. A 6 × 6 µm MIM from vdd lifts `fire` during the supply ramp, when the leakage alone would take milliseconds. While `fire` is high it pulls `pcas` to vss and `pgate` into `ve`. Returning the kick current into `ve` rather than vss raises VE together with the mirror, so M2 conducts and the PTAT chain comes up from below. A lag detector (1.5 mirror units against one sink unit) boosts `pgate` by a limited amount after a dip leaves the mirror behind the sinks. Once `x` is thrown high while `ve` is up, a series pair of NMOS devices on `x` and `ve` discharges `fire`. At 1.95 V the kick would otherwise run on past a live core and throw the chain above 1 V.
 
-A replica of `x` (four M3 units in the vg1 p-well, over a vg1 sink) feeds two detectors. While x sits about 50 mV below the replica, a switched mirror lifts x by a few sink units. While x sits about 50 mV above it, as in the high state where M3 is off and x follows VREF, vref, g4, g6 and both wells are pulled down, each through a sink limited by vg1, so a collapsed core is never held down. Both detectors are off in normal operation. After release the start-up draws 1.66 nA at tt.
+A replica of `x` (four M3 units in the vg1 p-well, over a vg1 sink) feeds two detectors. While x sits about 50 mV below the replica, a switched mirror lifts x by a few sink units. While x sits about 50 mV above it, as in the high state where M3 is off and x follows VREF, vref, g4, g6 and both wells are pulled down, each through a sink limited by vg1, so a collapsed core is never held down. Both detector outputs work in current mode. A diode-connected PMOS on each output takes what the pair sinks beyond its mirror load, so the output stays within a VSG of vdd, and copies of that diode drive the lift and the pulls. The detectors therefore let go within tens of microseconds at 0 °C and any supply. Both detectors are off in normal operation.

@@ -151,6 +151,24 @@ The first two rows had the kick at 3 ms, where fs_cold was still settling from i
 
 - **The restoring current above VREF rests on the high detector, which has no margin extracted.** With VREF held 50 mV above its live value the chain rises with it (x by 42 mV at tt), and the restoring current is 18.5 nA on the schematic, where the high detector fires, but 0.80 nA extracted (0.90 units), where x sits 54 mV above xrep and the detector has not switched. The state is settled (the same current at 4, 6 and 12 ms of a development hold deck). The restore row therefore misses at tt, fast_hot and sf_hot extracted while the start-up and step rows are met there. A detector with its xrep side three times as wide instead of four (threshold about 38 mV instead of 48 mV) gave 1.70, 1.47 and 1.44 units at tt, fast_hot and sf_hot, but 0.95 at slow_cold, where x sits below xrep in the live state, and it fired on the cold start-up overshoot: startup 2.88 % at slow_cold and 7.83 % at fs_cold (against 2.44 and 7.01 %), startup_ramp_10ms 6.70 and 13.3 %, and kick 3.23 % at tt (signoff sim, extracted reference, all five corners). No row changed from missed to met, so it was not kept.
 
+- **A fast ramp to 1.95 V at 0 °C left VREF 25 % low 1 ms later.** The startup bench at vdd = 1.95 V and 0 °C gave 24.9 % at tt and 25.4 % at ss, extracted (signoff sim startup), against 0.73 % and 8.97 % on the schematic. The locked corners meet 0 °C only at 1.4 V, so no row saw it until the project row startup_high_cold. There were two causes. While the supply still ramps, the kick holds pgate near ve, so at 1.95 V the mirror runs at 1.0 to 1.2 V of VSG (0.8 V at 1.4 V), and the kick went on for 20 to 50 µs after vg1 had reached its live value. This threw the chain to 1.1 V (tt) and 1.6 V (ss). The high detector then fired, but high and pull swung from rail to rail on a fraction of a unit. At tt high still had to rise 1.2 V after x had come back below xrep, so the pull held vref, g4, g6 and both wells down about 0.4 ms too long, and VREF fell to 0.40 V and came back only at the rate of the well servo. The lift of the low detector had the same slow release and stayed on during the throw.
+- **Kept: current-mode detector outputs and an end to the kick once the chain is thrown.** A diode-connected 0.42/4 µm PMOS on high takes what the x side sinks beyond the mirror, pullp (4/0.5 µm, 76 clamps) copies it into an NMOS diode on pull, and the pull devices copy that diode. A one-unit pull-down at vg1 would have fought the diode, so four units hold pull at vss instead, below which pullp does nothing. The high detector's tail is one unit (was half), and the low detector has the same clamp with a half-unit tail (was a quarter). A 0.42/8 µm NMOS on x in series with a 1/1 µm NMOS on ve discharges fire once the chain is thrown. Results (signoff run of nestar.toml in a scratch copy, extracted): startup 0.047 % (tt), 0.18 % (slow_cold), 0.002 % (fast_hot), 0.20 % (fs_cold) and 0.0004 % (sf_hot), so the startup row is met at every corner and fault_startup can be judged; startup_high_cold 0.071 % (tt) and 0.47 % (slow_cold); kick 0.13 % at tt (was 2.87 %); startup_ramp_10ms 1.83 % and 5.00 % at the cold corners (was 4.93 % and 12.4 %). The two tails add about 0.75 unit, and the supply current at tt is 34.1 nA (was 33.4 nA). On the schematic the startup bench gives 0.53 % (slow_cold), 1.59 % (fs_cold) and 1.10 % (ss, 1.95 V, 0 °C), where VREF crosses its final value near the reading on its way to the overshoot of the slow mode. The cell is 332.87 × 159.50 µm (was 311.87 × 158.10 µm), since the lower start-up row is 20 µm longer.
+- **Attempts on the high-supply start.** Development runs of the startup bench on the extracted netlist of the previous drawing, with devices edited in, at tt and ss, 1.95 V, 0 °C, and at the five corners:
+
+| Attempt | tt, 1.95 V, 0 °C | ss, 1.95 V, 0 °C | at 1.4 V cold |
+|---|---|---|---|
+| clamp on high, pull node swung by a vg1 sink as before | 2.4 % | 12 % | slow_cold 1.4 %, fs_cold 1.3 % |
+| fire clamped by three 4/1 µm NMOS diodes to vss | 0.39 % | 3.4 % | slow_cold 68 %, fs_cold 33 %: the kick is cut at 1.4 V too |
+| pull discharges fire | 0.19 % | 1.4 % | fs_cold 61 %: the pull fires during the cold start |
+| sense device of 6/2 or 24/2 µm | 0.4 to 0.6 % | 4 to 6 % | 24/2 µm: slow_cold 58 % |
+| kick device of 0.42/16 µm | 0.49 % | 4.8 % | slow_cold 20 % |
+| NMOS follower from vdd to pgate, gate on fire | 0.6 % | 5.6 to 6.3 % | slow_cold 6 to 16 % |
+| stronger pulls on vref and the wells | 1.9 to 6.5 % | 3.8 to 25 % | |
+| x sense of 4/1 µm to vss | 0.06 % | 3.0 % | slow_cold 22 % |
+| pull diode with no hold | 0.16 % | 0.014 % | every figure met, but the pull leaked into the live chain and moved VREF by 0.1 to 0.34 mV |
+
+  The kept version without the ve device met every start-up row but failed the restore bench, which holds VREF at its live value from the ramp on: x followed vref, the x sense held fire low, the core stayed dead, and the restoring current read −0.02 units at tt (signoff run in a scratch copy). With the ve device it reads 0.90 units, as before.
+
 ## Extraction and junctions
 
 - **Well diodes of the kit as a cell beside the reference.** A cell with the kit's well junctions at the drawn areas (deep n-well to substrate, p-well to deep n-well, n-well to substrate), placed beside nestar_ref in `nestar.spice`, could not be simulated as written. The simulation calls every kit device as a subcircuit, and the kit's discrete well-junction diodes are plain diode models, so ngspice stopped with "unknown subckt". The model set the simulation uses has subcircuit forms for the deep n-well junctions (ps2dn, pw2dn) but none for an n-well to substrate. With the two deep n-well diodes at 3156 µm² and 2861 µm², the function bench at tt had not finished after 15 minutes against about 30 s without them, and tc at sf_hot and buffer_loop at tt did not finish either (signoff sim, schematic, stopped by hand). The cell was removed. The leakage stays in `signoff/pending` with a hand estimate.
