@@ -189,3 +189,8 @@ The first whole circuit was then read again (cells, benches, pending list, desig
      - serious
      - Current-mode detector outputs, and an x sense that ends the kick.
      - startup_high_cold row
+   * - 34
+     - pgate keeps 37 fF to the substrate under its vdd planes, since Magic gives a bare edge's field to the substrate. psrr at tt, 1.4 V, 0 °C is −43.7 dB.
+     - serious
+     - vdd beside pgate on its own layer.
+     - psrr_typical_cold row

@@ -443,14 +443,14 @@ set ring_right [expr {$x_last_mirror + 5.8}]
 set bus_left [expr {$x_first_mirror - 5.8}]
 
 # Tracks right of the mirror. ve and vref run on metal 4 over the shield plane, the
-# supply-following tracks on metal 3 beside it, then a vss shield track, then the
-# quiet tracks of the NMOS pair.
+# supply-following tracks on metal 3 beside it, pgate between two vdd tracks, then a
+# vss shield track, then the quiet tracks of the NMOS pair.
 set shield_left [expr {$ring_right + 0.8}]
 set track(ve) [expr {$shield_left + 1.1}]
 set track(vref) [expr {$track(ve) + $track_pitch}]
 set shield_right [expr {$track(vref) + 1.2}]
 set x_track [expr {$shield_right + 0.8}]
-foreach net {sin sve sref scopy icopy pgate vdd_between pcas vss_shield vg1 x ve_pair} {
+foreach net {sin sve sref scopy icopy vdd_beside pgate vdd_between pcas vss_shield vg1 x ve_pair} {
     set track($net) $x_track
     set x_track [expr {$x_track + $track_pitch}]
 }
@@ -520,6 +520,9 @@ for {set row [expr {$rows - 1}]} {$row >= 0} {incr row -1} {
             set y_bus($net) $y_out
             # the last vdd bus feeds the sources
             mirror_bus [expr {$net eq "vdd" && $slot == [llength $mirror_slots] ? "vdd_tie" : $net}] $y_out
+        } elseif {$net eq "icopy" && "pgate" in $used} {
+            # vdd beside the pgate bus of a row with no test copy
+            mirror_bus vdd $y_out
         }
         set y_out [expr {$y_out + $bus_pitch}]
     }
@@ -557,8 +560,11 @@ for {set row [expr {$rows - 1}]} {$row >= 0} {incr row -1} {
         vwire m1 $x [expr {$y_pcas - 0.18}] $y2 0.3
         via1 $x $y_pcas
     }
+    # vdd buses on both sides of the pgate bus. Magic gives the field of a bare edge
+    # to the substrate, and 37 fF from pgate to ground cost 9 dB of supply rejection
+    # at tt, 1.4 V, 0 C. The upper one also keeps the pcas bus of the next row off it.
+    mirror_bus vdd [expr {$y_gate_bus - $bus_pitch}]
     mirror_bus pgate $y_gate_bus
-    # a vdd bus keeps the pcas bus of the next row off this pgate bus
     mirror_bus vdd [expr {$y_gate_bus + $bus_pitch}]
     set y [expr {$y_gate_bus + 2 * $bus_pitch}]
 }
@@ -985,6 +991,7 @@ proc ringed_row {kind x y items below above {own {}}} {
 }
 
 set y_column 5.0
+set pgate_shields {}
 foreach {copy src gate} {2 c g6 1 x g4} {
     set items [list [list mf_$copy $narrow vdd $src split$copy]]
     foreach k {1 2 3 4} { lappend items [list ms_${copy}_$k $wide sense$copy $gate split$copy] }
@@ -1000,6 +1007,7 @@ foreach {copy well} {2 w2 1 w1} {
     set row [ringed_row nwell $x_column $y_column $items \
         [list $well min$copy sense$copy vdd] [list pgate sense$copy pcas]]
     set y_column [expr {[lindex [dict get $row ring] 3] + 1.8}]
+    lappend pgate_shields [lindex [dict get $row ring] 2] [expr {[dict get $row upper pgate] - $bus_pitch}]
 }
 
 # START-UP
@@ -1126,6 +1134,7 @@ set row [ringed_row ptap $x_startup [expr {[lindex [dict get $lower_row ring] 3]
     {fire leak boostlim laghalf sensex ve | vss | lag boost | pgate | vdd | pcas} \
     {fire vg1 x ve | vss | boost lag leak pgate_lag} [array get x_riser]]
 set upper_row $row
+lappend pgate_shields [lindex [dict get $row ring] 2] [expr {[dict get $row upper pgate_lag] - $bus_pitch}]
 
 # Cfire over the upper row, where fire is, with the bottom plate dropped onto the
 # fire bus and the top plate up to the vdd line
@@ -1272,6 +1281,9 @@ via2 $track(vdd_between) $y_between
 set y_between_foot [expr {[lindex $sink_ring 3] + 2.0}]
 via_stack $track(vdd_between) $y_between_foot {via1 via2}
 trunk vdd_between $y_between_foot $y_between
+via_stack $track(vdd_beside) $y_between_foot {via1 via2}
+trunk vdd_beside $y_between_foot [expr {$y_pgate_line - $bus_pitch}]
+via2 $track(vdd_beside) [expr {$y_pgate_line - $bus_pitch}]
 bus $y_sink_bus(vss) [expr {$x_sink_end - 0.3}] [expr {$track(vss_shield) + 0.2}]
 via2 $track(vss_shield) $y_sink_bus(vss)
 trunk vss_shield $y_sink_bus(vss) [highest $mirror_buses pgate]
@@ -1281,7 +1293,17 @@ trunk vss_shield $y_sink_bus(vss) [highest $mirror_buses pgate]
 # its upper row and under the tracks of the right column. Their wiring
 # capacitance then goes to the supply they follow. Over the substrate, 48 fF from
 # pgate to ground cost 5 dB of supply rejection at tt.
-set x_plane_right [expr {$track(right_pgate) + 0.6}]
+# vdd beside pgate outside the mirror: a bus under its line over the start-up, a
+# track right of its right track, and a bus beside each of its buses from the well
+# bias rows and the lag copies
+set track(right_shield) [expr {$track(right_pgate) + $track_pitch}]
+set x_plane_right [expr {$track(right_shield) + 0.6}]
+bus [expr {$y_pgate_line - $bus_pitch}] [expr {$track(vdd_beside) - 0.2}] [expr {$track(right_shield) + 0.2}]
+foreach {x2 y} $pgate_shields {
+    bus $y [expr {$x2 + 0.5}] [expr {$track(right_shield) + 0.2}]
+    track_point $track(right_shield) $y
+}
+track_point $track(right_shield) [expr {$y_pgate_line - $bus_pitch}]
 set y_plane_top [expr {$y_vdd_line + 0.4}]
 rect m1 [expr {$track(pgate) - 0.5}] [expr {$y_pgate_line - 2.0}] $x_plane_right $y_plane_top
 lassign [dict get $upper_row ring] x1 y1 x2 y2
@@ -1291,6 +1313,7 @@ rect m1 [expr {[lindex $mirror_ring 2] + 0.6}] [expr {[lindex $sink_ring 3] + 1.
 for {set x [expr {$track(pgate) + 2.0}]} {$x < $x_plane_right - 1.0} {set x [expr {$x + 10.0}]} {
     via1 $x $y_vdd_line
     via1 $x $y_between
+    via1 $x [expr {$y_pgate_line - $bus_pitch}]
 }
 draw_tracks
 

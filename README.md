@@ -110,7 +110,7 @@ The plots are written by `doc/plots/plots.gp` (`make plots`) from the data of th
 
 `layout/nestar_ref.tcl` draws the reference with the kit's device generators in one Magic script: a common-centroid array of the 29 PMOS mirror units with dummies, the 45 M3 units with M2 in a p-well inside a deep n-well tied to `ve`, the lvt pairs interleaved in their own n-wells, the NMOS sink array, the two well servos and the start-up, with guard rings and explicit wires. `signoff/ref.toml` checks it alone: DRC in KLayout and Magic, LVS, extraction and one row on VREF, with a planted layout fault. Every row above simulates this extracted reference.
 
-The cell is 332.87 × 159.50 µm, 53,094 µm² (`make layout`), against 0.0043 mm² for the core of the reference paper. Most of the difference is the 1 pF MIM capacitors on `ve` and `vg1`, the 40 µm² mirror units sized for mismatch, the start-up, and the routing channels that keep the supply-side lines away from the core nets.
+The cell is 334.87 × 159.50 µm, 53,413 µm² (`make layout`), against 0.0043 mm² for the core of the reference paper. Most of the difference is the 1 pF MIM capacitors on `ve` and `vg1`, the 40 µm² mirror units sized for mismatch, the start-up, and the routing channels that keep the supply-side lines away from the core nets.
 
 ![Layout of nestar_ref](doc/plots/nestar_ref_layout.png)
 

@@ -222,7 +222,7 @@ Model bench, CI run of commit e81557f, extracted reference. The start-up delay r
 
 ## Layout
 
-`nestar_ref` is drawn by one Magic script from the kit's device generators and is 332.87 × 159.50 µm, 53,094 µm² (`make layout`). The mux, test buffer, decoder and pull-downs are not drawn, so the area of the whole IP is not known yet. Most of the area is the two 1 pF MIM capacitors on VE and VG1, the 40 µm² mirror units sized for mismatch, the start-up, and routing channels that keep the supply-side lines away from the core nets.
+`nestar_ref` is drawn by one Magic script from the kit's device generators and is 334.87 × 159.50 µm, 53,413 µm² (`make layout`). The mux, test buffer, decoder and pull-downs are not drawn, so the area of the whole IP is not known yet. Most of the area is the two 1 pF MIM capacitors on VE and VG1, the 40 µm² mirror units sized for mismatch, the start-up, and routing channels that keep the supply-side lines away from the core nets.
 
 ![Layout of nestar_ref](plots/nestar_ref_layout.png)
 

@@ -104,6 +104,17 @@ Figures here are from development runs on the extracted reference, in a scratch 
 - **Detectors beside their loads did not help.** Splitting the lower start-up row so that each chain detector sat next to its PMOS loads (the high detector's nodes had taken 5 % of the fs_cold error in a capacitor-removal run) gave 7.71 % at slow_cold and 7.53 % at fs_cold on the extracted reference, against 1.70 % and 6.62 % with the loads at the end of the row. The error moves both ways with the parasitics of the detectors and the lift, so the row order was kept.
 - **The psrr bench refuses the extracted reference.** With the well servo of this revision, the operating point that the psrr bench takes after its transient is not the live state of the extracted netlist: VREF 306.5 mV against 593.7 mV in the transient at tt, −0.8 mV against 583.5 mV at slow_cold, and at fs_cold 566.5 mV against a transient still at 597.1 mV. The bench therefore prints its failing figure at all three. The schematic gives −56.3 dB at tt and −48.1 dB at slow_cold and is refused at fs_cold, and the extracted netlist of the previous well servo gave −47.5 dB at tt.
 
+- **A bare edge of pgate gives its field to the substrate, whatever lies under it.** The psrr bench at tt, 1.4 V and 0 °C gave −43.7 dB extracted against −53.1 dB on the schematic (signoff sim psrr). Removing capacitors from the extracted netlist, pgate to vss (36.8 fF) alone was worth 4.7 dB, and together with the 46 capacitors from the supply-following nets to the quiet core nets it gave the schematic's figure back. Test cells of the layers alone in Magic show why the metal 1 planes at vdd under pgate did not help: a 10 µm metal 2 wire keeps 0.17 fF to the substrate over an n-well, over a metal 1 plane at vdd and over both, and drops to 0.005 fF only with a neighbour on the same layer 0.3 µm away on each side. A metal 3 wire has 0.88 fF alone, 0.53 fF with one neighbour at 0.6 µm and 0.16 fF with two. So vdd now runs beside pgate on its own layer: a vdd bus under each gate bus of the mirror, a vdd bus in the icopy slot of the mirror row that has no test copy, a vdd track left of the pgate track, a vdd bus under the pgate line over the start-up, a vdd track right of its right track, and a vdd bus beside its bus from each well bias row and from the lag copies. pgate has 17.8 fF to vss (was 36.8 fF) and 400 fF to vdd (was 299 fF). Results (signoff run of nestar.toml in a scratch copy, extracted): psrr_typical_cold −45.9 dB; psrr at 1.4 V −49.3 dB (tt, 27 °C), −40.8 (slow_cold), −54.1 (fast_hot), −30.8 (fs_cold) and −60.1 dB (sf_hot), against −47.2, −38.6, −52.6, −29.5 and −58.4 dB before; startup 0.33 % at slow_cold (0.18 % before). The cell is 334.87 × 159.50 µm.
+- **Attempts on the supply coupling of pgate** (psrr bench at tt, 1.4 V, 0 °C, and startup bench at slow_cold, extracted, signoff sim in scratch copies):
+
+| Attempt | pgate to vss | psrr | startup at slow_cold |
+|---|---|---|---|
+| as drawn | 36.8 fF | −43.7 dB | 0.18 % |
+| metal 1 plane at vdd under the buses from the well bias rows to the right tracks | 31.2 fF | −44.3 dB | 1.43 %: the plane also loads the servo's sense lines |
+| the same plane and vdd beside pgate on its own layer | 15.9 fF | −46.2 dB | 1.53 % |
+| vdd beside pgate outside the mirror only | 21.5 fF | −45.4 dB | 0.30 % |
+| vdd beside pgate, mirror included (kept) | 17.8 fF | −45.9 dB | 0.33 % |
+
 ## Start-up
 
 Figures here are from `signoff sim` runs of the benches named (schematic), unless a development deck is named.
