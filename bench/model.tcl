@@ -550,9 +550,11 @@ proc model::format_parameters {parameters} {
     return [join $lines ",\n"]
 }
 
-proc model::run_model {folder parameters vdd temps} {
+# assignments is the text of the model's parameter list, empty for the model as it ships
+proc model::run_model {folder assignments vdd temps} {
     variable root
-    write_file [file join $folder model_params.svh] [format_parameters $parameters]
+    file mkdir $folder
+    write_file [file join $folder model_params.svh] $assignments
     write_file [file join $folder model_temps.txt] [join $temps \n]
     write_file [file join $folder model_vdd.txt] $vdd
     set binary [file join $folder model_sweep.vvp]
@@ -659,14 +661,18 @@ proc model::main {} {
     dict set parameters BUFFER_TAU_NS [expr {1e9 * [figures::maximum $taus]}]
 
     # MODEL AGAINST THE CIRCUIT
-    set output [run_model $folder $parameters $vdd $circuit_temps]
-    set model_points [read_model_sweep $output]
+    # The row judges the model with the parameter values that it ships. The fit of
+    # this run is compared as well, which tells a stale parameter set from a model
+    # whose equations no longer follow the circuit.
     set circuit_points {}
     foreach name {circuit_0 circuit_1 circuit_2} {
         foreach record [dict get $records $name] {
             lappend circuit_points [list [dict get $record temp_c] [dict get $record vref]]
         }
     }
+    set model_points [read_model_sweep [run_model [file join $folder shipped] {} $vdd $circuit_temps]]
+    set fit_points [read_model_sweep [run_model [file join $folder fitted] \
+        [format_parameters $parameters] $vdd $circuit_temps]]
     dict for {name value} $parameters { puts [format "parameter %s %.6g" $name $value] }
     foreach node {ve vg1 x c vref} {
         set worst 0.0
@@ -692,6 +698,7 @@ proc model::main {} {
     figures::emit model_tc_ppm [figures::box_tc_ppm $model_temps $model_vrefs 27]
     figures::emit startup_delay_us [expr {1e6 * $delay}]
     figures::emit buffer_tau_us [expr {1e6 * [figures::maximum $taus]}]
+    figures::emit fit_vref_error_mv [worst_error_mv $fit_points $circuit_points]
     figures::emit vref_error_mv [worst_error_mv $model_points $circuit_points]
 }
 

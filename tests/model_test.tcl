@@ -152,7 +152,7 @@ file mkdir $folder
 set parameters [dict merge $known [dict create VDD_REF_V 1.8 LINE_V_PER_V 3e-4 STARTUP_DELAY_NS 890000.0 \
     MUX_DELAY_NS 6000.0 BUFFER_TAU_NS 5000.0]]
 set temps {0 25 70}
-if {[catch {model::read_model_sweep [model::run_model $folder $parameters 1.6 $temps]} sweep]} {
+if {[catch {model::read_model_sweep [model::run_model $folder [model::format_parameters $parameters] 1.6 $temps]} sweep]} {
     check model_runs 0
     puts $sweep
 } else {
