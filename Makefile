@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out signoff/nestar.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml))
 
 .PHONY: typical test unit layout layout_plot signoff pending flow logic_netlist device slopes crossings plots clean \
-	datasheet_table curves
+	datasheet_table curves model_fit
 
 # MAIN JOB
 typical:
@@ -85,6 +85,19 @@ plots:
 # Picture of the drawn reference for the README; needs the klayout Python module
 layout_plot: layout
 	$(PYTHON_EXE) doc/plots/layout.py build/layout/nestar_ref.gds doc/plots/nestar_ref_layout.png
+
+# Parameter sets of the model, one a corner, fitted by the model bench and written to
+# model/nestar_fit.svh. Run after every change of the circuit; the model row fails until
+# the file is written again.
+MODEL_CORNERS := tt slow_cold fast_hot fs_cold sf_hot
+model_fit:
+	@status=0; for corner in $(MODEL_CORNERS); do \
+		$(SIGNOFF) sim signoff/nestar.toml model --corner $$corner --out build/signoff/nestar.model_fit.$$corner \
+			> build/model_fit.$$corner.log 2>&1 || status=1; \
+		grep "^model " build/model_fit.$$corner.log; \
+	done; test $$status -eq 0 || echo "the model bench missed its row at a corner; the sets are written all the same"; \
+	tclsh bench/model.tcl collect model/nestar_fit.svh \
+		$(foreach corner,$(MODEL_CORNERS),build/signoff/nestar.model_fit.$(corner)/spec/model/$(corner))
 
 # DATASHEET
 # Electrical table of doc/datasheet.md from one whole signoff run, named by RUN, for

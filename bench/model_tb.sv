@@ -1,5 +1,6 @@
 // Temperature sweep of the NESTAR model at one supply, with the parameters of the model bench.
 `timescale 1ns / 1ps
+`include "nestar_fit.svh"
 
 module model_tb;
 

@@ -194,3 +194,8 @@ The first whole circuit was then read again (cells, benches, pending list, desig
      - serious
      - vdd beside pgate on its own layer.
      - psrr_typical_cold row
+   * - 35
+     - The model ships placeholder parameters, 39 mV off the circuit, while the agreement row judges each run's own fit.
+     - serious
+     - The bench writes each corner's fit, make model_fit ships the five sets, and the row judges the shipped set.
+     - model_agreement row

@@ -1,5 +1,6 @@
 // Timed real-number model of the NESTAR reference, its test mux, test buffer and itest copy.
 `timescale 1ns / 1ps
+`include "nestar_fit.svh"
 
 module nestar #(
     // DESIGN VALUES OF THE CORE EQUATIONS
@@ -17,35 +18,36 @@ module nestar #(
     parameter real LEAK_SCALE_C = 10.0,       // e-fold of junction and off-state leakage
 
     // FITTED FROM BLOCK RUNS
-    parameter real TEMP_REF_C = 27.0,         // temperature of the reference values
-    parameter real VDD_REF_V = 1.8,           // supply of the temperature fit
-    parameter real LN_UNIT_REF = -20.83,      // ln of the unit current (A) at TEMP_REF_C
-    parameter real UNIT_SLOPE_PER_C = 0.016,  // d ln(I) / dT
-    parameter real UNIT_CURVE_PER_C2 = 0.0,   // d2 ln(I) / dT2, halved
-    parameter real UNIT_LEAK = 0.0,           // ln(I) added by leakage at LEAK_TEMP_C
-    parameter real LN_IS_REF = -41.3,         // ln of the PNP saturation current (A) at TEMP_REF_C
-    parameter real PNP_XTI = 3.0,             // temperature exponent of the saturation current, no unit
-    parameter real PNP_EG_V = 1.15,           // band gap of the saturation current
-    parameter real DIV_OFFSET_V = 0.05,       // threshold difference of M2 over M1
-    parameter real DIV_N = 1.4,               // slope factor of the divider term
-    parameter real DIV_CURVE_V_PER_C2 = 0.0,  // square term of 2 VG1 - VE
-    parameter real DIV_LEAK_V = 0.0,          // 2 VG1 - VE added by leakage at LEAK_TEMP_C
-    parameter real PAIR1_OFFSET_V = 0.0,      // NMOS pair, voltage offset from its ideal
-    parameter real PAIR1_EXCESS = 0.0,        // NMOS pair, excess over its ideal, thermal voltages
-    parameter real PAIR1_CURVE_V_PER_C2 = 0.0,  // NMOS pair, square term
-    parameter real PAIR1_LEAK_V = 0.0,        // NMOS pair, added by leakage at LEAK_TEMP_C
-    parameter real PAIR2_OFFSET_V = 0.0,      // M4/M5 pair, as the NMOS pair
-    parameter real PAIR2_EXCESS = 0.0,        // thermal voltages
-    parameter real PAIR2_CURVE_V_PER_C2 = 0.0,
-    parameter real PAIR2_LEAK_V = 0.0,
-    parameter real PAIR3_OFFSET_V = 0.0,      // M6/M7 pair, as the NMOS pair
-    parameter real PAIR3_EXCESS = 0.0,        // thermal voltages
-    parameter real PAIR3_CURVE_V_PER_C2 = 0.0,
-    parameter real PAIR3_LEAK_V = 0.0,
-    parameter real LINE_V_PER_V = 0.0,        // VREF against the supply
-    parameter real STARTUP_DELAY_NS = 300000.0,  // vdd above VDD_MIN_V to VREF within 1 %
-    parameter real MUX_DELAY_NS = 50.0,       // selection change to the start of the atest edge
-    parameter real BUFFER_TAU_NS = 500.0      // time constant of the atest settling
+    // Defaults are the tt set of nestar_fit.svh, and `NESTAR_FIT_<CORNER> selects another.
+    parameter real TEMP_REF_C = `NESTAR_TT_TEMP_REF_C,             // temperature of the reference values
+    parameter real VDD_REF_V = `NESTAR_TT_VDD_REF_V,               // supply of the temperature fit
+    parameter real LN_UNIT_REF = `NESTAR_TT_LN_UNIT_REF,           // ln of the unit current (A) at TEMP_REF_C
+    parameter real UNIT_SLOPE_PER_C = `NESTAR_TT_UNIT_SLOPE_PER_C, // d ln(I) / dT
+    parameter real UNIT_CURVE_PER_C2 = `NESTAR_TT_UNIT_CURVE_PER_C2, // d2 ln(I) / dT2, halved
+    parameter real UNIT_LEAK = `NESTAR_TT_UNIT_LEAK,               // ln(I) added by leakage at LEAK_TEMP_C
+    parameter real LN_IS_REF = `NESTAR_TT_LN_IS_REF,               // ln of the PNP saturation current (A) at TEMP_REF_C
+    parameter real PNP_XTI = `NESTAR_TT_PNP_XTI,                   // temperature exponent of the saturation current, no unit
+    parameter real PNP_EG_V = `NESTAR_TT_PNP_EG_V,                 // band gap of the saturation current
+    parameter real DIV_OFFSET_V = `NESTAR_TT_DIV_OFFSET_V,         // threshold difference of M2 over M1
+    parameter real DIV_N = `NESTAR_TT_DIV_N,                       // slope factor of the divider term
+    parameter real DIV_CURVE_V_PER_C2 = `NESTAR_TT_DIV_CURVE_V_PER_C2, // square term of 2 VG1 - VE
+    parameter real DIV_LEAK_V = `NESTAR_TT_DIV_LEAK_V,             // 2 VG1 - VE added by leakage at LEAK_TEMP_C
+    parameter real PAIR1_OFFSET_V = `NESTAR_TT_PAIR1_OFFSET_V,     // NMOS pair, voltage offset from its ideal
+    parameter real PAIR1_EXCESS = `NESTAR_TT_PAIR1_EXCESS,         // NMOS pair, excess over its ideal, thermal voltages
+    parameter real PAIR1_CURVE_V_PER_C2 = `NESTAR_TT_PAIR1_CURVE_V_PER_C2, // NMOS pair, square term
+    parameter real PAIR1_LEAK_V = `NESTAR_TT_PAIR1_LEAK_V,         // NMOS pair, added by leakage at LEAK_TEMP_C
+    parameter real PAIR2_OFFSET_V = `NESTAR_TT_PAIR2_OFFSET_V,     // M4/M5 pair, as the NMOS pair
+    parameter real PAIR2_EXCESS = `NESTAR_TT_PAIR2_EXCESS,         // thermal voltages
+    parameter real PAIR2_CURVE_V_PER_C2 = `NESTAR_TT_PAIR2_CURVE_V_PER_C2,
+    parameter real PAIR2_LEAK_V = `NESTAR_TT_PAIR2_LEAK_V,
+    parameter real PAIR3_OFFSET_V = `NESTAR_TT_PAIR3_OFFSET_V,     // M6/M7 pair, as the NMOS pair
+    parameter real PAIR3_EXCESS = `NESTAR_TT_PAIR3_EXCESS,         // thermal voltages
+    parameter real PAIR3_CURVE_V_PER_C2 = `NESTAR_TT_PAIR3_CURVE_V_PER_C2,
+    parameter real PAIR3_LEAK_V = `NESTAR_TT_PAIR3_LEAK_V,
+    parameter real LINE_V_PER_V = `NESTAR_TT_LINE_V_PER_V,         // VREF against the supply
+    parameter real STARTUP_DELAY_NS = `NESTAR_TT_STARTUP_DELAY_NS, // vdd above VDD_MIN_V to VREF within 1 %
+    parameter real MUX_DELAY_NS = `NESTAR_TT_MUX_DELAY_NS,         // selection change to the start of the atest edge
+    parameter real BUFFER_TAU_NS = `NESTAR_TT_BUFFER_TAU_NS        // time constant of the atest settling
 ) (
     input  real  vdd_v,
     input  real  temp_c,

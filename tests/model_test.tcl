@@ -165,4 +165,46 @@ if {[catch {model::read_model_sweep [model::run_model $folder [model::format_par
     check model_equations {[llength $sweep] == 3 && $worst < 1e-8}
 }
 
+# SHIPPED SETS
+# Five sets that differ only in the unit current, one decade apart, so that a set
+# taken for another corner's is seen.
+set fragments [dict create]
+set scale 0
+foreach corner $model::shipped_corners {
+    dict set fragments $corner [model::fit_defines $corner \
+        [dict set parameters LN_UNIT_REF [expr {[dict get $known LN_UNIT_REF] + $scale * log(10.0)}]]]
+    incr scale
+}
+set tt_lines [split [dict get $fragments tt] \n]
+check defines_known {[llength $tt_lines] == [llength $model::fitted_names]
+    && [lindex $tt_lines 0] eq "`define NESTAR_TT_TEMP_REF_C 27"}
+check defines_missing {[raises {model::fit_defines tt [dict remove $parameters LINE_V_PER_V]} "*no LINE_V_PER_V*"]}
+check defines_bad_corner {[raises {model::fit_defines "slow cold" $parameters} "*cannot name*"]}
+set text [model::fit_file $fragments]
+check file_list {[string first "`define NESTAR_FIT_FS_COLD .TEMP_REF_C(`NESTAR_FS_COLD_TEMP_REF_C), " $text] >= 0}
+check file_missing_corner {[raises {model::fit_file [dict remove $fragments sf_hot]} "*no fit for corner sf_hot*"]}
+set swapped [dict replace $fragments slow_cold [dict get $fragments tt]]
+check file_swapped {[raises {model::fit_file $swapped} "*garbled line of the slow_cold fit*"]}
+set short [dict replace $fragments fast_hot [join [lrange [split [dict get $fragments fast_hot] \n] 0 end-1] \n]]
+check file_short {[raises {model::fit_file $short} "*fast_hot fit has no BUFFER_TAU_NS*"]}
+set garbled [dict replace $fragments tt [string map {"NESTAR_TT_DIV_N 0.94" "NESTAR_TT_DIV_N 0,94"} [dict get $fragments tt]]]
+check file_garbled {[raises {model::fit_file $garbled} "*not a number*"]}
+
+# In Icarus the defaults are the tt set and each macro selects its corner's set.
+set folder [file join [pwd] build model_test_sets]
+file delete -force $folder
+file mkdir $folder
+model::write_file [file join $folder nestar_fit.svh] $text
+set scale 0
+foreach corner {tt fs_cold} assignments {{} "`NESTAR_FIT_FS_COLD"} expected_scale {0 3} {
+    set expected [dict get [model::predict [dict set parameters LN_UNIT_REF \
+        [expr {[dict get $known LN_UNIT_REF] + $expected_scale * log(10.0)}]] $design 25 1.6] vref]
+    if {[catch {model::read_model_sweep [model::run_model $folder $assignments 1.6 {25}]} sweep]} {
+        check sets_$corner 0
+        puts $sweep
+    } else {
+        check sets_$corner {[near [lindex $sweep 0 1] $expected 1e-8]}
+    }
+}
+
 finish model

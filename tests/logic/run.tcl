@@ -27,7 +27,7 @@ proc logic::read_count {text prefix total name marker} {
 proc logic::simulate {folder name bench} {
     variable root
     set binary [file join $folder $name.vvp]
-    exec iverilog -g2012 -o $binary [file join $root tests logic $bench] \
+    exec iverilog -g2012 -I [file join $root model] -o $binary [file join $root tests logic $bench] \
         [file join $root model nestar.sv] [file join $root rtl nestar_logic.sv] 2>@1
     set output [exec vvp -n $binary 2>@1]
     set channel [open [file join $folder $name.log] w]

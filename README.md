@@ -80,7 +80,7 @@ The project adds rows of its own, held at every corner.
 
 The test-pin error of the mismatch samples was 3.13 mV at worst in the run before: the mux and buffer gained devices, so the fixed seeds draw other samples (offset σ 0.92 mV now, 1.06 mV before).
 
-The planted faults fault_layout (`signoff/ref.toml`), fault_model and fault_logic are caught. fault_startup is listed in `signoff/pending`, since the startup row it fails misses at the cold corners without it. fault_model takes the core out of its live state, which the model bench reports; a ratio slip that leaves the core live is absorbed by the model's fit (design notes, section Model). The crossings (`doc/crossings.md`) add misses at fs_hot and ss, 0 °C with low capacitance.
+The planted faults fault_layout (`signoff/ref.toml`), fault_startup, fault_model and fault_logic are caught. fault_model takes the core out of its live state, which the model bench reports; a ratio slip that leaves the core live moves the circuit away from the shipped parameter sets, which fails the agreement row (design notes, section Model). The crossings (`doc/crossings.md`) add misses at fs_hot and ss, 0 °C with low capacitance.
 
 ![VREF against temperature](doc/plots/vref_temperature.png)
 
@@ -100,6 +100,7 @@ The plots are written by `doc/plots/plots.gp` (`make plots`) from the data of th
 | `make layout_plot` | the layout picture below (needs the klayout Python module in `$PYTHON_EXE`) |
 | `make slopes` | the slopes and window table of `doc/core_design.md`, schematic, every process |
 | `make -j5 crossings` | the crossings of `doc/crossings.md` |
+| `make model_fit` | runs the model bench at the five corners and writes their fitted parameter sets to `model/nestar_fit.svh` (after every change of the circuit) |
 | `make plots` | the plots below from the last `signoff run` (needs gnuplot) |
 | `make curves` | the datasheet's curves and the tester's sequence at every corner (`make -j4 curves` runs four side by side; needs gnuplot) |
 | `make datasheet_table RUN="..."` | the datasheet's electrical table from the last `signoff run`, named after that run |
@@ -129,7 +130,7 @@ The circuit uses nfet_01v8, pfet_01v8, pfet_01v8_lvt, pnp_05v5_W0p68L0p68 and ca
 | `bench/` | ngspice decks, and `figures.tcl`, which turns the data they write into figures |
 | `layout/` | the Magic script of `nestar_ref` |
 | `rtl/` | the test decoder in SystemVerilog |
-| `model/` | the timed real-number SystemVerilog model, fitted and checked by `bench/model.tcl` |
+| `model/` | the timed real-number SystemVerilog model, and `nestar_fit.svh`, its parameter set at each corner, written by `make model_fit` |
 | `flow/` | the stock-flow configuration, constraints and script of the test decoder |
 | `signoff/` | the configurations, the locked rows and corners, the crossings, and `pending` |
 | `tests/` | tests of the measurement, fitting, flow and datasheet scripts (cases in `tests/cases/`), the logic bench and reset test (`tests/logic/`), and the planted faults (`tests/faults/`) |

@@ -208,17 +208,28 @@ The limits are four-sigma limits at the extreme processes, so they reject a die 
 
 ## Model for chip simulations
 
-`model/nestar.sv` is a timed real-number model of NESTAR for Icarus Verilog. It takes the supply, the temperature and the three test pins as real values and gives VREF (NaN until the start-up delay has passed), VE, VG1, atest (NaN while it is high impedance) and itest, with the decode of `rtl/nestar_logic.sv` inside. A pin level between 0.3 and 0.7 of vdd reads as unknown and shows as X on what it drives. Its parameters are fitted per corner by the model bench from block runs of the extracted reference, and at every corner it meets the whole extracted circuit within 0.2 mV from 0 to 70 °C (model_agreement row). The fitted start-up delay and the time constant of atest are the model's own figures.
+`model/nestar.sv` is a timed real-number model of NESTAR for Icarus Verilog. It takes the supply, the temperature and the three test pins as real values and gives VREF (NaN until the start-up delay has passed), VE, VG1, atest (NaN while it is high impedance) and itest, with the decode of `rtl/nestar_logic.sv` inside. A pin level between 0.3 and 0.7 of vdd reads as unknown and shows as X on what it drives. Its parameters are fitted at each corner by the model bench from block runs of the extracted reference, and the five sets ship in `model/nestar_fit.svh`. The model's defaults are the tt set. A chip simulation selects another corner by its macro and compiles with the model folder on the include path:
+
+```
+`include "nestar_fit.svh"
+nestar #(`NESTAR_FIT_SLOW_COLD) u_nestar (.vdd_v(vdd_v), .temp_c(temp_c), ...);
+```
+
+```
+iverilog -g2012 -I model chip_tb.sv model/nestar.sv rtl/nestar_logic.sv
+```
+
+The macros are `NESTAR_FIT_TT`, `NESTAR_FIT_SLOW_COLD`, `NESTAR_FIT_FAST_HOT`, `NESTAR_FIT_FS_COLD` and `NESTAR_FIT_SF_HOT`. With its set, the model meets the whole extracted circuit within 0.2 mV from 0 to 70 °C at each corner's supply (model_agreement row). The start-up delay and the time constant of atest are fitted too.
 
 | Corner | VREF error (mV) | tc of the model (ppm/°C) | Start-up delay (µs) | atest time constant (µs) |
 |---|---|---|---|---|
-| tt | 0.054 | 23.2 | 914 | 5.2 |
-| slow_cold | 0.050 | 82.5 | 1871 | 10.9 |
-| fast_hot | 0.193 | 15.7 | 510 | 4.4 |
-| fs_cold | 0.090 | 177.6 | 5435 | 12.3 |
-| sf_hot | 0.010 | 55.7 | 159 | 6.4 |
+| tt | 0.054 | 23.2 | 336 | 5.2 |
+| slow_cold | 0.050 | 82.5 | 1529 | 10.8 |
+| fast_hot | 0.193 | 15.7 | 345 | 4.4 |
+| fs_cold | 0.090 | 177.6 | 5130 | 12.3 |
+| sf_hot | 0.010 | 55.7 | 52 | 6.4 |
 
-Model bench, CI run of commit e81557f, extracted reference. The start-up delay runs from vdd crossing 1.33 V to VREF within 1 % of its final value.
+Model bench with the shipped sets, second of two `make model_fit` runs at the commit that ships them, extracted reference. The start-up delay runs from vdd crossing 1.33 V to VREF within 1 % of its final value.
 
 ## Layout
 
@@ -237,7 +248,8 @@ The specification names nfet_01v8, pfet_01v8 and pnp_05v5 for the circuit. NESTA
 
 | Run | What it made | Netlist |
 |---|---|---|
-| CI run of commit e81557f (`.ci/run`, `signoff run` whole) | the electrical table, VREF against temperature, start-up, the mismatch spreads, the open-pin levels, the model figures | `nestar_ref` extracted, other blocks schematic |
+| CI run of commit e81557f (`.ci/run`, `signoff run` whole) | the electrical table, VREF against temperature, start-up, the mismatch spreads, the open-pin levels | `nestar_ref` extracted, other blocks schematic |
+| `make model_fit`, second of two runs, at the commit that adds `model/nestar_fit.svh` | the shipped parameter sets and the model figures | `nestar_ref` extracted, other blocks schematic |
 | CI run of commit d258b43 (`.ci/run`, `signoff run` whole) | the same figures as the run of e81557f, value for value (`spec/values.csv` compared) | `nestar_ref` extracted, other blocks schematic |
 | `make -j4 curves` at commit e81557f | VREF against supply, supply rejection against frequency, the test-mode timing and readings | `nestar_ref` extracted, other blocks schematic |
 | `make layout` | the area | drawn |

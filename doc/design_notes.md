@@ -197,24 +197,26 @@ The decoder is now the routed netlist of `rtl/nestar_logic.sv` from the stock Op
 
 ## Model
 
-`model/nestar.sv` is a timed real-number model of the reference, the test mux and buffer and the itest copy, run in Icarus Verilog. It follows the core equations: VE of Q1 at K1 times the unit current I(T), VG1 from the divider, and the three φt·ln terms of the pairs with their design ratios, each with a fitted offset, excess, square term and a leakage term that grows e-fold every 10 °C. The model bench (`bench/model.tcl`) fits these terms from block runs of the extracted reference at the corner (eight temperatures at the corner's supply, 1.4 and 1.95 V at its temperature, a start-up and a test-mode run), never from the whole-circuit run, and compares the model with the whole circuit at 15 temperatures. The current and size ratios of the core are design values and are never fitted.
+`model/nestar.sv` is a timed real-number model of the reference, the test mux and buffer and the itest copy, run in Icarus Verilog. It follows the core equations: VE of Q1 at K1 times the unit current I(T), VG1 from the divider, and the three φt·ln terms of the pairs with their design ratios, each with a fitted offset, excess, square term and a leakage term that grows e-fold every 10 °C. The model bench (`bench/model.tcl`) fits these terms from block runs of the extracted reference at the corner (eight temperatures at the corner's supply, 1.4 and 1.95 V at its temperature, a start-up and a test-mode run), never from the whole-circuit run. It writes its fit to `fit.svh` in its run folder, and `make model_fit` gathers the five corners' fits into `model/nestar_fit.svh`, whose tt set is the model's default. The bench then compares the model with the shipped set of its corner, and also its own fit, with the whole circuit at 15 temperatures. The current and size ratios of the core are design values and are never fitted.
 
 | Corner | model.vref_error_mv | model tc (ppm/°C) | start-up delay (µs) | buffer τ (µs) |
 |---|---|---|---|---|
-| tt | 0.054 | 23.2 | 891 | 5.3 |
-| slow_cold | 0.050 | 82.5 | 1824 | 10.7 |
-| fast_hot | 0.193 | 15.7 | 491 | 4.5 |
-| fs_cold | 0.091 | 177.6 | 5435 | 12.2 |
-| sf_hot | 0.010 | 55.7 | 128 | 6.3 |
+| tt | 0.054 | 23.2 | 336 | 5.2 |
+| slow_cold | 0.050 | 82.5 | 1529 | 10.8 |
+| fast_hot | 0.193 | 15.7 | 345 | 4.4 |
+| fs_cold | 0.090 | 177.6 | 5130 | 12.3 |
+| sf_hot | 0.010 | 55.7 | 52 | 6.4 |
 
-The figures are from `signoff sim signoff/nestar.toml model` at each corner's supply, with the reference extracted. Each corner takes 39 to 53 s on three cores (about 2 CPU-minutes).
+The figures are from the second of two `make model_fit` runs at the commit that ships the sets, with the reference extracted; the shipped sets and the fit of the run agree to the printed digit. Each corner takes about 45 s on three cores.
+
+- **The shipped model was 39 mV off the circuit.** Every parameter fitted from block runs kept a placeholder default, and the bench handed its fit to the model only as overrides in its own run folder, so the agreement row judged a set that was never shipped. With its own values the model was 39.4 mV off at tt, 29.3 (slow_cold), 50.0 (fast_hot), 13.3 (fs_cold) and 69.1 mV (sf_hot), with a tc of 196 ppm/°C (signoff sim model). The row now judges the shipped set of the corner, selected by its macro, and the sets are written by `make model_fit`. A circuit change that moves the fit fails the row until the sets are written again.
 
 - **ngspice's reset restores the deck's temperature.** The block deck changed the supply with `alterparam` and `reset`, and set the temperature before the reset. Every fit run then ran at the header's 27 °C, the model came out flat over temperature and still met the circuit within 0.868 mV at tt. The temperature is now set after the reset, and the fit points differ.
 - **The extracted VREF bends up at the hot end.** With each pair fitted by an offset and a thermal-voltage term from five temperatures the fit missed its own points by 0.48 mV at tt. The extracted circuit rises 0.56 mV from 60 to 70 °C, and the NMOS pair, the first lvt pair and the divider all steepen there, which looks like junction and off-state leakage. The fit now uses eight temperatures, and each part has a square term and a leakage term exp((T − 70 °C)/10 °C). The largest fit residual of VREF is 9 µV at tt and 0.18 mV at fast_hot.
 - **Ten-millisecond start-ups are not settled at fs_cold.** A 40 ms start-up of the whole extracted circuit at fs, 0 °C and 1.4 V still moved 129 µV over its tenth millisecond, and came within 20 µV of its final 566.48 mV only by about 14 ms (development deck). Every model bench run lasts 20 ms and must move less than 30 µV over its last 2 ms.
 - **Model outputs were unknown after power-up.** The combinational blocks of the first model were `always @*`, which waits for a change before its first evaluation. With the pins held low from time zero the reset test found the five decoder outputs, atest_driven and vref_valid unknown (7 unknown outputs). They are now continuous assignments.
 - **A run that cannot give a value is no catch.** signoff reads a command bench that exits non-zero as a run without a value, and a planted fault that only makes the bench exit does not count as caught. A dead or unsettled run therefore prints 9999 for model.vref_error_mv and returns normally, while a failed simulation or a missing or garbled file still stops the bench with an error.
-- **The fit absorbs a ratio slip that leaves the core live.** Each pair's fitted excess takes up any change of its ratio, so the agreement does not move. With one M7 unit too many (S6/S7 = 2/4, schematic run in a scratch copy) the agreement at tt stayed at 0.054 mV, while the fitted excess of the top pair fell from 0.468 to 0.138 φt and the model's tc rose from 22.9 to 31.9 ppm/°C. The bench prints each pair's excess (pairN_excess_phit, 0.33 to 0.66 φt over the five corners), and no row holds it yet.
+- **The fit of a run absorbs a ratio slip, the shipped set does not.** Each pair's fitted excess takes up any change of its ratio. With one M7 unit too many (S6/S7 = 2/4, schematic run in a scratch copy, signoff sim model at tt) the fit of the run met the circuit within 0.054 mV, and its excess of the top pair fell from 0.468 to 0.138 φt, while the shipped set was 9.16 mV off and the row failed. The same schematic run without the slip gives 0.42 mV.
 - **One VREF-source unit too many takes the core out of its live state.** With eight units instead of seven, KCL at x leaves M3 no current (I3 = I4 + I2 − I5 = I + 6I − 7I), x follows VREF, and the start-up's high-state pull fights the chain. In a scratch copy with the slip in the netlist and the layout (the planted model fault), the extracted circuit hunted around 0.65 V with VREF moving by up to 42 mV over the last 2 ms at tt, and the model bench printed 9999 at tt and fs_cold.
 
 ## Datasheet curves
