@@ -1,6 +1,6 @@
 # Crossings
 
-`make -j5 crossings` runs the shortest bench of each block at six combinations of process, supply, temperature and passives that the five corners of CI do not cover (`signoff/crossings/crossings.toml`). The figures below are from its one run on the extracted reference (layout key of `signoff/nestar.toml`), with the cells and benches of the commit that adds this page. The other blocks are schematic. Every result is kept, misses too.
+`make -j5 crossings` runs the shortest bench of each block at six combinations of process, supply, temperature and passives that the five corners of CI do not cover (`signoff/crossings/crossings.toml`). The figures below are from its one run on the extracted reference (layout key of `signoff/nestar.toml`), with the cells and benches of the commit that adds this page, and with 1 pF and an NMOS gate on vref as the benches load it. The other blocks are schematic. Every result is kept, misses too.
 
 | Crossing | Process | Supply | Temperature | Passives |
 |---|---|---|---|---|
@@ -28,5 +28,6 @@
 ## Misses
 
 - **Start-up at fs_hot (7.31 %).** fs is the corner where the well servo has to lift the lvt wells furthest, about 0.3 V above the pair sources, and after release it does so at about one unit current, so VREF is still high 1 ms after the ramp. This is the settling miss of fs_cold in `signoff/pending`, at the hot end.
+- With no capacitor on vref the start-up error is larger at ss_cold_low_c and fs_hot, and at ss_cold_low_c it fails the 1 % limit.
 - **Test-mode shift at fs_hot and ss_cold_low_c (2.3 and 2.0 mV).** The testmode bench enters test mode while VREF is still settling from its start-up, as at fs_cold.
 - **Buffer stability refused at four crossings.** The bench prints a phase margin of 0 when it refuses a run. The loop is broken in a small-signal run, and on the extracted reference the operating point of that run can land in another DC solution of the reference than the live transient, as the tt run of the same bench showed for one of its three selections. Where the run was accepted (ss_hot, ff_hot_high_c) the margin is 56.7° or more.

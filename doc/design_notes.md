@@ -180,6 +180,9 @@ The first two rows had the kick at 3 ms, where fs_cold was still settling from i
 
   The kept version without the ve device met every start-up row but failed the restore bench, which holds VREF at its live value from the ramp on: x followed vref, the x sense held fire low, the core stayed dead, and the restoring current read −0.02 units at tt (signoff run in a scratch copy). With the ve device it reads 0.90 units, as before.
 
+- **Open: no capacitor on vref.** The pin allows any load up to 1 pF, and the startup bench loads vref with 1 pF and an NMOS gate. Without the 1 pF the bench gives 5.50 % at slow_cold and 5.23 % at fs_cold 1 ms after the ramp, against 0.33 and 0.18 % with it, and 0.032 % at tt (signoff sim startup, a scratch copy of the bench, extracted). The cause is not analysed yet, and the case stands in `signoff/pending`.
+- **Open: a restart after 1 ms at 0 V.** With the supply ramped up, held for 10 ms, taken to 0 V for 1 ms and ramped again in 100 µs, VREF is 33.1 % (slow_cold) and 33.6 % (fs_cold) off 1 ms after the second ramp, against 0.037 % at tt (signoff sim startup, a scratch copy of the bench, extracted). The cause is not analysed yet, and the case stands in `signoff/pending`.
+
 ## Extraction and junctions
 
 - **Well diodes of the kit as a cell beside the reference.** A cell with the kit's well junctions at the drawn areas (deep n-well to substrate, p-well to deep n-well, n-well to substrate), placed beside nestar_ref in `nestar.spice`, could not be simulated as written. The simulation calls every kit device as a subcircuit, and the kit's discrete well-junction diodes are plain diode models, so ngspice stopped with "unknown subckt". The model set the simulation uses has subcircuit forms for the deep n-well junctions (ps2dn, pw2dn) but none for an n-well to substrate. With the two deep n-well diodes at 3156 µm² and 2861 µm², the function bench at tt had not finished after 15 minutes against about 30 s without them, and tc at sf_hot and buffer_loop at tt did not finish either (signoff sim, schematic, stopped by hand). The cell was removed. The leakage stays in `signoff/pending` with a hand estimate.
