@@ -566,6 +566,10 @@ proc model::fit_macro {corner} {
     return "`NESTAR_FIT_[string toupper $corner]"
 }
 
+proc model::fit_define {corner name value} {
+    return [format "`define NESTAR_%s_%s %.10g" [string toupper $corner] $name $value]
+}
+
 # One corner's set as the lines of model/nestar_fit.svh that define its values
 proc model::fit_defines {corner parameters} {
     variable fitted_names
@@ -573,7 +577,7 @@ proc model::fit_defines {corner parameters} {
     set lines {}
     foreach name $fitted_names {
         if {![dict exists $parameters $name]} { error "the fit has no $name" }
-        lappend lines [format "`define NESTAR_%s_%s %.10g" [string toupper $corner] $name [dict get $parameters $name]]
+        lappend lines [fit_define $corner $name [dict get $parameters $name]]
     }
     return [join $lines \n]
 }
@@ -603,7 +607,7 @@ proc model::fit_file {fragments} {
         set assignments {}
         foreach name $fitted_names {
             if {![dict exists $values $name]} { error "the $corner fit has no $name" }
-            lappend lines [format "`define NESTAR_%s_%s %.10g" $upper $name [dict get $values $name]]
+            lappend lines [fit_define $corner $name [dict get $values $name]]
             lappend assignments ".$name\(`NESTAR_${upper}_$name\)"
         }
         lappend lines "`define NESTAR_FIT_$upper [join $assignments {, }]"
@@ -778,8 +782,12 @@ proc model::collect {output folders} {
 
 if {[info exists argv0] && [file tail $argv0] eq "model.tcl"} {
     if {[lindex $argv 0] eq "collect"} {
-        if {[llength $argv] < 3 || [catch {model::collect [lindex $argv 1] [lrange $argv 2 end]} message]} {
-            puts stderr "model.tcl collect: [expr {[info exists message] ? $message : {needs OUTPUT FOLDER...}}]"
+        if {[llength $argv] < 3} {
+            puts stderr "model.tcl collect: needs OUTPUT FOLDER..."
+            exit 1
+        }
+        if {[catch {model::collect [lindex $argv 1] [lrange $argv 2 end]} message]} {
+            puts stderr "model.tcl collect: $message"
             exit 1
         }
         exit 0
