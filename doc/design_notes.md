@@ -210,7 +210,7 @@ The decoder is now the routed netlist of `rtl/nestar_logic.sv` from the stock Op
 | fs_cold | 0.090 | 177.6 | 5130 | 12.3 |
 | sf_hot | 0.010 | 55.7 | 52 | 6.4 |
 
-The figures are from the second of two `make model_fit` runs at the commit that ships the sets, with the reference extracted; the shipped sets and the fit of the run agree to the printed digit. Each corner takes about 45 s on three cores.
+The figures are from the second of two `make model_fit` runs on the tree of commit 130b272, which ships the sets, with the reference extracted; the shipped sets and the fit of the run agree to the printed digit. Each corner takes about 45 s on three cores.
 
 - **The shipped model was 39 mV off the circuit.** Every parameter fitted from block runs kept a placeholder default, and the bench handed its fit to the model only as overrides in its own run folder, so the agreement row judged a set that was never shipped. With its own values the model was 39.4 mV off at tt, 29.3 (slow_cold), 50.0 (fast_hot), 13.3 (fs_cold) and 69.1 mV (sf_hot), with a tc of 196 ppm/°C (signoff sim model). The row now judges the shipped set of the corner, selected by its macro, and the sets are written by `make model_fit`. A circuit change that moves the fit fails the row until the sets are written again.
 
