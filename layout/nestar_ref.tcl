@@ -561,7 +561,7 @@ for {set row [expr {$rows - 1}]} {$row >= 0} {incr row -1} {
         via1 $x $y_pcas
     }
     # vdd buses on both sides of the pgate bus. Magic gives the field of a bare edge
-    # to the substrate, and 37 fF from pgate to ground cost 9 dB of supply rejection
+    # to the substrate, and 37 fF from pgate to ground cost 4.7 dB of supply rejection
     # at tt, 1.4 V, 0 C. The upper one also keeps the pcas bus of the next row off it.
     mirror_bus vdd [expr {$y_gate_bus - $bus_pitch}]
     mirror_bus pgate $y_gate_bus
