@@ -168,11 +168,13 @@ if {[catch {model::read_model_sweep [model::run_model $folder [model::format_par
 # SHIPPED SETS
 # Five sets that differ only in the unit current, one decade apart, so that a set
 # taken for another corner's is seen.
+proc decades_up {parameters known count} {
+    dict set parameters LN_UNIT_REF [expr {[dict get $known LN_UNIT_REF] + $count * log(10.0)}]
+}
 set fragments [dict create]
 set scale 0
 foreach corner $model::shipped_corners {
-    dict set fragments $corner [model::fit_defines $corner \
-        [dict set parameters LN_UNIT_REF [expr {[dict get $known LN_UNIT_REF] + $scale * log(10.0)}]]]
+    dict set fragments $corner [model::fit_defines $corner [decades_up $parameters $known $scale]]
     incr scale
 }
 set tt_lines [split [dict get $fragments tt] \n]
@@ -195,10 +197,8 @@ set folder [file join [pwd] build model_test_sets]
 file delete -force $folder
 file mkdir $folder
 model::write_file [file join $folder nestar_fit.svh] $text
-set scale 0
 foreach corner {tt fs_cold} assignments {{} "`NESTAR_FIT_FS_COLD"} expected_scale {0 3} {
-    set expected [dict get [model::predict [dict set parameters LN_UNIT_REF \
-        [expr {[dict get $known LN_UNIT_REF] + $expected_scale * log(10.0)}]] $design 25 1.6] vref]
+    set expected [dict get [model::predict [decades_up $parameters $known $expected_scale] $design 25 1.6] vref]
     if {[catch {model::read_model_sweep [model::run_model $folder $assignments 1.6 {25}]} sweep]} {
         check sets_$corner 0
         puts $sweep
